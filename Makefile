@@ -1,0 +1,39 @@
+# buttile build and test
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGICRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+
+CELLS = gallery_pair gallery_mirror gallery_mirror_p
+SOURCES = $(wildcard buttile/*.tcl) $(wildcard leaf/*.mag)
+CONFIGS = $(wildcard signoff/*.toml)
+TOMLS = $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all test test-own signoff clean $(CELLS)
+
+all: $(CELLS)
+
+$(CELLS): %: build/mag/%.mag
+
+# Build one gallery cell, layout and netlist together
+build/mag/%.mag build/netlist/%.spice &: gallery/%.tcl $(SOURCES)
+	@mkdir -p build/log
+	@echo "build $*"
+	@$(MAGIC) $< < /dev/null > build/log/$*.log 2>&1 || { tail -20 build/log/$*.log; exit 1; }
+	@test -s build/mag/$*.mag && test -s build/netlist/$*.spice
+
+test: all test-own signoff
+
+test-own:
+	@tclsh tests/run.tcl
+
+# Run every signoff configuration whole
+signoff: all
+	@status=0; for config in $(TOMLS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,26 @@
+# Common-centroid differential pair
+
+# Build a cross-coupled pair: units per side, rows, one transistor leaf
+proc buttile::pair {args} {
+    set option [buttile::options pair {name "" leaf "" units 4 rows 2 outdir "" body ""} $args]
+    dict with option {}
+
+    buttile::cellname pair $name
+    buttile::positive pair units $units
+    buttile::positive pair rows $rows
+    set family [buttile::leaf::family pair $leaf]
+    set outdir [buttile::outdir pair $outdir]
+    if {$body eq ""} {
+        set body [expr {[dict get $family unit well] eq "none" ? "gnd" : "vdd"}]
+    }
+    set ports [list da db ga gb s $body]
+    if {[llength [lsort -unique $ports]] != 6} {
+        buttile::fail pair "body net '$body' clashes with a pair port"
+    }
+    set rowlist [buttile::pattern::pair pair $units $rows]
+
+    set devices [dict create \
+        A [dict create D da G ga S s] \
+        B [dict create D db G gb S s]]
+    return [buttile::grid::build $name $family $rowlist $devices $body $ports $outdir]
+}

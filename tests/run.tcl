@@ -1,0 +1,44 @@
+# Own test runner
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+set pdkroot [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set magicrc [file join $pdkroot sky130A libs.tech magic sky130A.magicrc]
+file mkdir build/tests
+
+# Run one test script under Magic, echoing its own lines
+proc magictest {name} {
+    global magicrc
+    puts "test $name"
+    set log build/tests/$name.log
+    if {![file readable $magicrc]} {
+        puts "  FAIL no Magic start-up file at $magicrc"
+        return 1
+    }
+    set status [catch {exec magic -dnull -noconsole -rcfile $magicrc tests/$name.tcl < /dev/null > $log 2>@1} message]
+    set channel [open $log]
+    set ours 0
+    foreach line [split [read $channel] \n] {
+        if {[regexp "^(  \\S|$name: )" $line]} {
+            puts $line
+            incr ours
+        }
+    }
+    close $channel
+    if {$status} {
+        puts "  FAIL $name exited with an error (log in $log): [lindex [split $message \n] end]"
+        return 1
+    }
+    if {!$ours} {
+        puts "  FAIL $name printed no results (log in $log)"
+        return 1
+    }
+    return 0
+}
+
+set failures 0
+foreach name {params} {
+    incr failures [magictest $name]
+}
+puts [expr {$failures ? "own tests: $failures failed" : "own tests: passed"}]
+exit [expr {$failures ? 1 : 0}]

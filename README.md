@@ -1,0 +1,89 @@
+# buttile
+
+buttile is a Magic 8.3 Tcl library that tiles hand-drawn SKY130 leaf cells into matched analog primitives. Each primitive is placed in a common-centroid pattern, framed by dummies and taps, and routed to labelled ports. The library writes the layout and the SPICE subcircuit of every cell from the same placement, so the netlist that LVS compares against is exactly what was drawn.
+
+The library is proved on the supply of a wake-up receiver: a threshold-voltage reference feeding a native-NMOS-pass regulator with a 5-bit trimmed divider and a 100 pF MIM output capacitor. This release holds the tiler core, the leaf cells, the common-centroid pair and the ratioed mirror. What is not built yet stands in signoff/pending.
+
+## What you need
+
+| package | version | served by |
+|---|---|---|
+| Magic | 8.3 | the machine image |
+| netgen | 1.5 | the machine image |
+| ngspice | 45 | the machine image |
+| sky130A PDK | under $PDK_ROOT (default /opt/pdk) | the machine image |
+| signoff | 1.6 | the machine image |
+| tclsh 8.6 with tcllib | 8.6, 2.0 | Debian packages tcl and tcllib, installed by .ci/run |
+| make, patch, git | | Debian packages, installed by .ci/run |
+
+`signoff` is the sign-off tool that this project needs. It judges the built layouts and netlists (DRC on the kit's full deck, LVS, extraction, and the benches on the extracted netlists) and builds nothing itself. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+## Set-up
+
+On a fresh machine, two commands build and check everything:
+
+```
+make        # every layout and netlist, into build/
+make test   # the own tests, then signoff run on every signoff/NAME.toml
+```
+
+`make gallery_pair` (or any other cell name) builds one cell. `.ci/run` installs the Debian packages above, runs `make test` and prints the pending list.
+
+## Using the library
+
+Start Magic with the kit's start-up file, add the repository to `auto_path` and load the package:
+
+```
+lappend auto_path /path/to/buttile
+package require buttile
+buttile::pair -name my_pair -leaf nfet_unit -units 4 -rows 2 -outdir build
+```
+
+Each call writes `OUTDIR/mag/NAME.mag` and `OUTDIR/netlist/NAME.spice`. The output folder must exist. Parameters are checked before anything is drawn, and a bad one stops the call with a message that starts with the procedure's name.
+
+| procedure | option | meaning | default |
+|---|---|---|---|
+| buttile::pair | -name | cell name | required |
+| | -leaf | transistor unit (nfet_unit or pfet_unit) | required |
+| | -units | units of each side, a multiple of the rows and at least twice the rows | 4 |
+| | -rows | rows of units, even | 2 |
+| | -body | net of the bulk, taps and dummies | gnd for nfet, vdd for pfet |
+| | -outdir | output folder | required |
+| buttile::mirror | -name, -leaf, -rows, -body, -outdir | as for the pair | rows 2 |
+| | -ratio | output units for each input unit, a positive integer | required |
+| | -input | input units, shared evenly over the rows | 2 |
+
+A row holds at most 12 units, so that every unit sits within reach of the taps at the row's ends.
+
+| cell | ports |
+|---|---|
+| pair | da, db (drains), ga, gb (gates), s (common source), body |
+| mirror | in (diode-connected input), out, body (sources) |
+
+The pair places its two devices as ABBA in one row and BAAB in the next. The mirror makes every row a palindrome with the same count of input and output units, so both devices have their centroid at the array's centre. Every row is framed by a dummy unit and a tap at each end, and a row of dummies lies above and below the array. Each pin drops to a metal2 track in the channel below its row, and each net's tracks meet on a metal1 strap at the right of the array that carries the port label.
+
+The leaf cells and their sizing are described in leaf/README.md, and the benches in benches/README.md.
+
+## Gallery
+
+| cell | built by | what it is |
+|---|---|---|
+| gallery_pair | gallery/gallery_pair.tcl | nfet_01v8_lvt pair, 4 units a side in 2 rows |
+| gallery_mirror | gallery/gallery_mirror.tcl | nfet_01v8_lvt 1:4 mirror, 2 input and 8 output units in 2 rows, for 10 uA |
+| gallery_mirror_p | gallery/gallery_mirror_p.tcl | the same mirror in pfet_01v8_lvt |
+
+## Results
+
+The figures below come from `signoff run signoff/tiles.toml` on the extracted netlists (wiring R and C), with its spec/values.csv.
+
+| row | figure | limit |
+|---|---|---|
+| mirror_ratio at tt | 0.0091 % | at most 1 % |
+| mirror_ratio at ss, ff | 0.0090 %, 0.0092 % | at most 1 % |
+| pair_offset_sigma at tt, 30 samples | 2.63 mV | none (stretch row) |
+
+The pair's sigma agrees with a Pelgrom estimate of 2.73 mV from the kit's threshold mismatch constant (benches/README.md).
+
+## Continuous integration
+
+CI_TIME_PLACEHOLDER

@@ -1,0 +1,56 @@
+# Gallery testbenches
+
+The two testbenches measure the gallery cells that the tiler generates. signoff runs them on the extracted netlists at tt, ss and ff (vdd 1.8 V, 27 °C) and supplies the models, the cells, the temperature and the mismatch seed. The decks load no models or cells of their own, and you must not add a seed or a mismatch switch to them.
+
+## Mirror ratio
+
+`mirror.sp` forces 10 uA into the input of `gallery_mirror` and holds the output drain at v(in) with a unity follower. Both currents are read through zero-volt sources. The deck prints the magnitude of the error of Iout/Iin against 4 as `ratio_error_pct`, in percent.
+
+The figure is rounded to 1 ppm (1e-4 %) before it is printed. Matched units otherwise give about 1e-10 %, which is solver noise and would look like a figure without its unit prefix.
+
+## Pair offset
+
+`pair.sp` biases `gallery_pair` with a 20 uA tail current and holds both drains at vdd through zero-volt sources. Gate A is held at 1.0 V, and gate B is swept from 100 mV below to 100 mV above it in 0.1 mV steps. The balance point is where the two drain currents are equal, interpolated between sweep points. The deck prints `offset_mv`, which is v(gb) − v(ga) at balance in mV. A positive offset means that device B needs more gate voltage than device A to carry the same current.
+
+The 1.0 V common mode keeps every unit well in saturation and leaves headroom for a real tail device at both extremes. The operating point of one unit at balance on the stand-in netlist is:
+
+| Corner | v(s) (V) | Vgs (V) | Vth (V) | Vdsat (V) | Vds (V) |
+|---|---|---|---|---|---|
+| tt | 0.383 | 0.617 | 0.560 | 0.100 | 1.42 |
+| ss | 0.361 | 0.639 | 0.579 | 0.101 | 1.44 |
+| ff | 0.404 | 0.596 | 0.541 | 0.099 | 1.40 |
+
+## Results on stand-in netlists
+
+Note that every figure below comes from a stand-in schematic netlist, not from the extracted layout. The stand-ins have the tiler's ports in the tiler's order and one `sky130_fd_pr__nfet_01v8_lvt` instance (W 2 um, L 1 um) for each unit, with dummies tied to gnd. The pair's units are placed in the order ABBA BAAB.
+
+| Deck | Stand-in | Corner | Figure |
+|---|---|---|---|
+| mirror.sp | 2 input and 8 output units | tt | ratio_error_pct = 0 |
+| mirror.sp | 2 input and 8 output units | ss | ratio_error_pct = 0 |
+| mirror.sp | 2 input and 8 output units | ff | ratio_error_pct = 0 |
+| mirror.sp | 2 input and 7 output units | tt | ratio_error_pct = 12.5 |
+| pair.sp | 4 units per side | tt | offset_mv = 0 |
+| pair.sp | 4 units per side | ss | offset_mv = 0 |
+| pair.sp | 4 units per side | ff | offset_mv = 0 |
+| pair.sp | device A units at W 2.2 um | tt | offset_mv = 6.5334 |
+
+The matched mirror reads 0 (9.1e-11 % before rounding), as it must with identical units at equal drain voltages. The mirror with one output unit missing has a ratio of 3.5 and a signed error of −12.5 %, and the deck reports it as 12.5 %. This shows that a factor error is caught and that a low output still prints as a positive magnitude. The pair with a stronger device A reads a positive offset, which confirms the sign convention.
+
+## Pair mismatch
+
+`pair.sp` was run 30 times at tt on section tt_mm, with seeds 1 to 30 set by `setseed` in a wrapper before the deck was loaded.
+
+| Quantity | Value (mV) |
+|---|---|
+| sigma of 30 samples (n − 1) | 2.565 |
+| sigma of 30 samples (n) | 2.522 |
+| mean | 0.314 |
+| smallest, largest | −5.83, 4.35 |
+| Pelgrom estimate | 2.728 |
+
+The kit models mismatch of `nfet_01v8_lvt` as a threshold shift alone, with a per-device sigma of A_vt/sqrt(W L) and A_vt = 5.456 mV·um (`sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt` in the matching constants of the SkyWater sky130 model library). Each side of the pair has 8 um² of gate in total, so one side's threshold has a sigma of 1.929 mV and the offset between the sides has a sigma of sqrt(2) × 1.929 = 2.728 mV. The 30-sample sigma is 6 % below this estimate. That is inside the spread expected from 30 samples, which is about 13 % for one standard error.
+
+## Run time
+
+Every run takes 5 to 6 s on one thread, most of which is spent reading the model library. The 30 mismatch runs took 71 s on three cores.
