@@ -1,6 +1,8 @@
 # buttile build and test
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds the sky130A kit)
+endif
 PDK ?= sky130A
 MAGICRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)

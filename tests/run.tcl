@@ -2,8 +2,11 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-set pdkroot [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set magicrc [file join $pdkroot sky130A libs.tech magic sky130A.magicrc]
+if {![info exists env(PDK_ROOT)]} {
+    puts "own tests: PDK_ROOT is not set"
+    exit 1
+}
+set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 file mkdir build/tests
 
 # Run one test script under Magic, echoing its own lines

@@ -11,7 +11,7 @@ The library is proved on the supply of a wake-up receiver: a threshold-voltage r
 | Magic | 8.3 | the machine image |
 | netgen | 1.5 | the machine image |
 | ngspice | 45 | the machine image |
-| sky130A PDK | under $PDK_ROOT (default /opt/pdk) | the machine image |
+| sky130A PDK | in the folder that $PDK_ROOT names | the machine image |
 | signoff | 1.6 | the machine image |
 | tclsh 8.6 with tcllib | 8.6, 2.0 | Debian packages tcl and tcllib, installed by .ci/run |
 | make, patch, git | | Debian packages, installed by .ci/run |
