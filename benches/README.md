@@ -54,3 +54,7 @@ The kit models mismatch of `nfet_01v8_lvt` as a threshold shift alone, with a pe
 ## Run time
 
 Every run takes 5 to 6 s on one thread, most of which is spent reading the model library. The 30 mismatch runs took 71 s on three cores.
+
+## Pfet mirror
+
+`mirror_p.sp` measures `gallery_mirror_p` in the same way. The input current is drawn from `in` to ground, and the sense sources are turned so that both currents read positive. No row of the specification uses this figure, so signoff records it and judges nothing against it. On the extracted layout, `signoff sim signoff/tiles.toml mirror_p` printed 0.0044 % at tt, 0.0046 % at ss and 0.0039 % at ff. With one sense source turned the other way the deck reads 200 %, which is the signature of a reversed current.
