@@ -55,6 +55,8 @@ proc buttile::grid::build {name family rows devices body ports outdir} {
     variable pad
     variable strapgap
     variable strappitch
+    variable via
+    set half [expr {$via / 2.0}]
 
     set unit [dict get $family unit]
     set dummy [dict get $family dummy]
@@ -175,7 +177,7 @@ proc buttile::grid::build {name family rows devices body ports outdir} {
             set k [lsearch -exact [lindex $rownets $r] $net]
             set ytrack [expr {[lindex $channelbase $r] + $margin + $pitch * $k + $track / 2.0}]
             set base [lindex $rowbase $r]
-            rect m1 [expr {$x + [dict get $box x1]}] [expr {$ytrack - 0.13}] [expr {$x + [dict get $box x2]}] [expr {$base + [dict get $box y1] + 0.01}]
+            rect m1 [expr {$x + [dict get $box x1]}] [expr {$ytrack - $half}] [expr {$x + [dict get $box x2]}] [expr {$base + [dict get $box y1] + 0.01}]
             via $center $ytrack
             set end [list $r $k]
             if {![dict exists $reach $net $end] || [dict get $reach $net $end] > $center} {
@@ -201,10 +203,10 @@ proc buttile::grid::build {name family rows devices body ports outdir} {
                 if {$low eq "" || $ytrack < $low} { set low $ytrack }
                 if {$high eq "" || $ytrack > $high} { set high $ytrack }
             }
-            rect m1 [expr {$x - $pad / 2.0}] [expr {$low - 0.13}] [expr {$x + $pad / 2.0}] [expr {$high + 0.13}]
+            rect m1 [expr {$x - $pad / 2.0}] [expr {$low - $half}] [expr {$x + $pad / 2.0}] [expr {$high + $half}]
 
             # Label the strap as a port
-            box values [um [expr {$x - $pad / 2.0}]] [um [expr {$low - 0.13}]] [um [expr {$x + $pad / 2.0}]] [um [expr {$high + 0.13}]]
+            box values [um [expr {$x - $pad / 2.0}]] [um [expr {$low - $half}]] [um [expr {$x + $pad / 2.0}]] [um [expr {$high + $half}]]
             label $port FreeSans 0.3 0 0 0 center metal1
             port make [incr index]
         }
