@@ -39,9 +39,22 @@ proc magictest {name} {
     return 0
 }
 
+# Run one test script under tclsh
+proc tcltest {name script} {
+    puts "test $name"
+    if {[catch {exec tclsh $script 2>@1} output]} {
+        puts $output
+        puts "  FAIL $name exited with an error"
+        return 1
+    }
+    puts $output
+    return 0
+}
+
 set failures 0
 foreach name {params} {
     incr failures [magictest $name]
 }
+incr failures [tcltest trim_range studies/trim_range/test_trim_range.tcl]
 puts [expr {$failures ? "own tests: $failures failed" : "own tests: passed"}]
 exit [expr {$failures ? 1 : 0}]

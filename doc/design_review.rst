@@ -1,0 +1,85 @@
+Design review
+=============
+
+The supply of the wake-up receiver is a threshold-voltage reference that feeds a regulator with a native NMOS pass device, a 5-bit trimmed feedback divider and a 100 pF MIM output capacitor, laid out from buttile primitives. Before any design work its plan was worked through with concrete cases at the worst corner, and every fault that could be shown was fixed in the plan. The tables below keep the result. Each finding gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+
+Where a part is not built yet, the covering entry is a key of ``signoff/pending``. That row stays in the list, with the rule given here, until its part is built and its figure is met. When you build the part, its bench must hold that rule.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A plain pfet_01v8_lvt mirror into the reference diode moves vref by 49 mV/V. The loop does not reject ripple on its own input, and VOUT moves by 107 mV/V. That gives 19 dB of PSRR at 1 kHz against 40 dB, and a 27 mV shift from VIN 1.8 to 1.55 V against the 1 % row.
+     - high
+     - Every PMOS branch of the reference is cascoded, and vref may move by at most 1.4 mV/V from 1.55 to 1.95 V and at 1 kHz. The vref bench prints this sensitivity and the hand equations include the vref path. An RC filter is not used, because it cannot reach below 1 kHz in the area.
+     - ``supply:cell:vref``, ``supply:spec:psrr_1k``, ``supply:spec:vin_low_output``, ``buttile:handcalc``
+   * - 2
+     - Compensating at the gate node needs about 290 pF for a 300 Hz dominant pole, because the node is about 1.85 Mohm. A 10 pF capacitor instead crosses over at 2.2 MHz, next to the output pole at 50 uA, for about 17 degrees of phase margin, and the large capacitor slews the gate at only 2.5 to 7 mV/us.
+     - high
+     - The second stage is Miller-compensated with a few pF and a nulling resistor. The crossover stays near 300 kHz and below half the output pole at every load, bleeder alone included. The gate must slew at 0.2 V/us or more, the 1 kHz loop-gain target is 49.5 dB, and the loop bench prints the no-load margin as its own figure.
+     - ``supply:cell:erramp``, ``supply:spec:phase_margin``, ``supply:spec:psrr_1k``, ``supply:fault:mim_quarter``
+   * - 3
+     - With taps 16 and 17 shorted, codes 16 and 17 give the same output and the range shrinks by 0.6 %. Every case still trims to within half a step. The trimmed_output row cannot catch the fault, and the binary search and the exhaustive sweep can choose different codes of the tied pair.
+     - high
+     - Two planted faults. Adjacent taps shorted must fail LVS, and its trimmed_output entry is run and listed as a miss if it is not caught. A tap shorted to gnd must fail both LVS and trimmed_output. Both searches use one tie rule, in which the lower code wins where two outputs lie within 0.1 mV.
+     - ``supply:fault:adjacent_taps_lvs``, ``supply:fault:adjacent_taps_trim``, ``supply:fault:tap_to_gnd_lvs``, ``supply:fault:tap_to_gnd_trim``, ``buttile:calibration``. The tie rule is also checked in ``studies/trim_range``.
+   * - 4
+     - Probes on libs.tech/ngspice give a native gate of 1.442 V (sf) to 1.615 V (fs) at 200 um and 5 mA, about 0.2 V above libs.tech/combined, the model set that signoff simulates. The plan did not name its model set, and its 60 mV figure for the quarter-width fault was wrong on either set.
+     - medium
+     - The plan names libs.tech/combined and tabulates the native at 600 and 150 um, at 27 and -20 degC and with the p-well at gnd. At 600 um the gate needs at most 1.283 V (fs, -20 degC). The corner-crossing run repeats the dropout bench once on libs.tech/ngspice and records the difference.
+     - ``studies/passdev_headroom`` reproduces every figure of that table on libs.tech/combined. ``supply:cell:passdev``, ``supply:spec:vin_low_output``, ``supply:spec:vin_low_output_well_ground``, ``buttile:crossings``
+   * - 5
+     - In a 32-tap string of one unit per segment, each segment's centroid is its own unit. As one group a correct string fails the centroid check, and one by one the check passes trivially, even for a tiler patched to scramble the order.
+     - medium
+     - Each segment is two half units at positions k and 2N-1-k, so every segment's centroid is the string's centre. The segments form one matched group, a device of one unit is reported as no proof, and the order patch is run against every gallery cell, the string included.
+     - The pair and mirror are built with the tiler core and go through ``signoff/tiles.toml``. The check is ``buttile:centroid`` with ``buttile:fault:centroid_order``, and the string is ``buttile:string`` with ``tiles:spec:string_linearity``.
+   * - 6
+     - A 0 to 5 mA step in 1 us asks the gate to rise about 0.3 V while 102 pF holds 5 mA for only 1.2 ns per 60 mV. A gate-dominant 300 kHz loop dips 0.1 to 0.25 V against 60 mV, and charging the gate at start-up takes about 200 us against 50 us.
+     - medium (stretch rows)
+     - Miller compensation (finding 2) lets the gate slew at the first-stage tail current over a few pF. A load-tracking second-stage bias or a pull-up boost on large errors is added once the binding rows are met. Until then both rows are printed with their figures.
+     - ``supply:spec:load_step_undershoot``, ``supply:spec:startup_time``
+   * - 7
+     - VOUT goes as the inverse of the resistance below the tap, so the steps and the two ends of the range differ. A fixed 3.6 mV residual misjudges both ends, and a planted -9.1 % error still trims.
+     - low
+     - A case is untrimmable when 1.2 V lies beyond an end code by more than half of that end's own step. The range is computed per side from the string, and the planted errors sit just past each end with twins just inside. Case 3 below sets where the ends are.
+     - ``studies/trim_range``, ``buttile:calibration``
+   * - 8
+     - The 7 by 8 output array is 53,000 um2 with its keep-out, and a dummy ring makes it about 85,600 um2. A MIM Miller or gate capacitor cannot sit under the array, and the PDK bars via2 near capm.
+     - low (stretch row)
+     - The output capacitor has no dummy ring, since it is not a matched device. The Miller capacitor is an nfet_01v8_lvt MOS capacitor under the array or a small MIM beside it. Circuits under the array route in li, metal 1 and metal 2, and the strip beside the array is budgeted at 6,000 um2.
+     - ``supply:cell:cout``, ``supply:layout``, ``supply:spec:area``
+
+Later cases
+-----------
+
+These cases were raised against the plan after its review. Each was run as far as the built parts allow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 34 20
+
+   * - Case
+     - Held for the plan
+     - Rule adopted
+     - Covered by
+   * - 1. A regulator that never starts can pass every binding row, because those rows are taken at an operating point that the solver or a nodeset puts in the running state. The only start-up bench uses a 1 us ramp at 27 degC and feeds a stretch row.
+     - Yes, by reading the plan. No binding row is a start-up transient. It cannot be simulated, because no regulator exists yet.
+     - A gating row. The transient starts from 0 V on every node with no nodesets, and VIN ramps to 1.55 V in 1 us and in 10 ms, at tt, ss, ff, sf and fs, at 27 and -20 degC, with no load and with 5 mA (a 240 ohm resistor). VOUT must stay within 12 mV, the trimmed_output band, of the running-state operating point of the same case from 1 ms to 2 ms after the ramp ends. That point is a separate DC solution with the corner's trimmed code and the reference loops held on by nodesets. The 1 ms is 20 times the 50 us start-up target and 5 times the gate-charging time of finding 6, so a slow start-up passes and a dead one cannot, and the second millisecond catches a loop that comes up and then collapses.
+     - ``supply:spec:startup_settles``
+   * - 2. The quarter-width pass device still regulates at VIN 1.55 V, so the fault is not caught. At 150 um the gate needs 1.442 V at fs, which leaves the second stage 108 mV of pull-up.
+     - Yes, as far as the device shows. At 150 um the gate needs 1.303 to 1.442 V at 27 degC, 108 to 247 mV below VIN, and tt, ff and sf stay under the 1.40 V limit. With the gate at the rail the device could still hold 1.28 to 1.37 V. Whether the second stage absorbs the fault cannot be shown until it is built.
+     - The pass device stays at 600 um, because a design is not made weaker so that a fault gets caught. The suggested 300 um meets the 1.40 V limit (at most 1.346 V at fs and -20 degC) and its quarter (8 fingers) fails the row at tt, ss and fs even with an ideal pull-up. It halves the margin to that limit, though, and takes the gate to 1.403 V at fs with the p-well at gnd. The fault is run on the schematic in step 3 and listed as a miss if the row passes.
+     - ``studies/passdev_headroom``, ``supply:fault:pass_width_quarter``, ``supply:cell:passdev``
+   * - 3. Planted errors just past the stated range of -9.3 % to +8.7 % are classed as trimmable, because the rule allows half a step beyond each end code.
+     - Yes. At -9.4 % code 0 is 1.2 mV short against a half step of 3.8 mV, and at +8.8 % code 31 is 0.8 mV high against 3.2 mV. Both trim.
+     - The trim range is defined once, as the reference errors that the untrimmable rule accepts, about -9.6 % to +9.0 % on the nominal string. The decision and the planted errors both come from that definition. Each planted error sits a quarter of the end step past its edge, with a twin a quarter step inside, placed from the end codes simulated at that corner.
+     - ``studies/trim_range``, ``buttile:calibration``

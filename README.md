@@ -86,4 +86,8 @@ The pair's sigma agrees with a Pelgrom estimate of 2.73 mV from the kit's thresh
 
 ## Continuous integration
 
-CI_TIME_PLACEHOLDER
+`.ci/run` on a clean clone with an empty HOME builds the three gallery cells, runs the own tests and runs `signoff run signoff/tiles.toml` whole. Its first green run took 20 s on an 8-core machine. The same run held to 2 cores with `taskset -c 0,1` took 49 s, well inside the 60 minutes that CI allows.
+
+## Studies
+
+Two studies under studies/ hold decisions for parts that are not built yet. studies/passdev_headroom tabulates the gate voltage that the native pass device needs at 5 mA and VIN 1.55 V over width, corner, temperature and p-well bias. studies/trim_range computes the trim range of the divider under the untrimmable rule and places the planted reference errors from it, and `make test` runs its checks. doc/design_review.rst keeps the design review of the plan and the later cases, each with the test, study or pending row that covers it.
