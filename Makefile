@@ -19,10 +19,10 @@ all: $(CELLS)
 $(CELLS): %: build/mag/%.mag
 
 # Build one gallery cell, layout and netlist together
-build/mag/%.mag build/netlist/%.spice &: gallery/%.tcl $(SOURCES)
+build/mag/%.mag build/netlist/%.spice &: gallery/gallery.tcl $(SOURCES)
 	@mkdir -p build/log
 	@echo "build $*"
-	@$(MAGIC) $< < /dev/null > build/log/$*.log 2>&1 || { tail -20 build/log/$*.log; exit 1; }
+	@GALLERY_CELL=$* $(MAGIC) $< < /dev/null > build/log/$*.log 2>&1 || { tail -20 build/log/$*.log; exit 1; }
 	@test -s build/mag/$*.mag && test -s build/netlist/$*.spice
 
 test: all test-own signoff

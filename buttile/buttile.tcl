@@ -63,6 +63,17 @@ proc buttile::outdir {proc value} {
     return [file normalize $value]
 }
 
+# Choose the body net and append it to the cell's ports
+proc buttile::ports {proc family body names} {
+    if {$body eq ""} {
+        set body [expr {[dict get $family unit well] eq "none" ? "gnd" : "vdd"}]
+    }
+    if {$body in $names} {
+        fail $proc "body net '$body' clashes with a $proc port"
+    }
+    return [concat $names [list $body]]
+}
+
 source [file join $buttile::home leaf.tcl]
 source [file join $buttile::home pattern.tcl]
 source [file join $buttile::home grid.tcl]

@@ -6,20 +6,13 @@ proc buttile::mirror {args} {
     dict with option {}
 
     buttile::cellname mirror $name
-    if {![string is entier -strict $ratio] || $ratio <= 0} {
-        buttile::fail mirror "ratio must be a positive integer, got '$ratio'"
-    }
+    buttile::positive mirror ratio $ratio
     buttile::positive mirror input $input
     buttile::positive mirror rows $rows
     set family [buttile::leaf::family mirror $leaf]
     set outdir [buttile::outdir mirror $outdir]
-    if {$body eq ""} {
-        set body [expr {[dict get $family unit well] eq "none" ? "gnd" : "vdd"}]
-    }
-    set ports [list in out $body]
-    if {[llength [lsort -unique $ports]] != 3} {
-        buttile::fail mirror "body net '$body' clashes with a mirror port"
-    }
+    set ports [buttile::ports mirror $family $body {in out}]
+    set body [lindex $ports end]
     set rowlist [buttile::pattern::mirror mirror $input $ratio $rows]
 
     set devices [dict create \

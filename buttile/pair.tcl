@@ -10,13 +10,8 @@ proc buttile::pair {args} {
     buttile::positive pair rows $rows
     set family [buttile::leaf::family pair $leaf]
     set outdir [buttile::outdir pair $outdir]
-    if {$body eq ""} {
-        set body [expr {[dict get $family unit well] eq "none" ? "gnd" : "vdd"}]
-    }
-    set ports [list da db ga gb s $body]
-    if {[llength [lsort -unique $ports]] != 6} {
-        buttile::fail pair "body net '$body' clashes with a pair port"
-    }
+    set ports [buttile::ports pair $family $body {da db ga gb s}]
+    set body [lindex $ports end]
     set rowlist [buttile::pattern::pair pair $units $rows]
 
     set devices [dict create \

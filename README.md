@@ -68,9 +68,9 @@ The leaf cells and their sizing are described in leaf/README.md, and the benches
 
 | cell | built by | what it is |
 |---|---|---|
-| gallery_pair | gallery/gallery_pair.tcl | nfet_01v8_lvt pair, 4 units a side in 2 rows |
-| gallery_mirror | gallery/gallery_mirror.tcl | nfet_01v8_lvt 1:4 mirror, 2 input and 8 output units in 2 rows, for 10 uA |
-| gallery_mirror_p | gallery/gallery_mirror_p.tcl | the same mirror in pfet_01v8_lvt |
+| gallery_pair | gallery/gallery.tcl | nfet_01v8_lvt pair, 4 units a side in 2 rows |
+| gallery_mirror | gallery/gallery.tcl | nfet_01v8_lvt 1:4 mirror, 2 input and 8 output units in 2 rows, for 10 uA |
+| gallery_mirror_p | gallery/gallery.tcl | the same mirror in pfet_01v8_lvt |
 
 ## Results
 
