@@ -55,6 +55,7 @@ set failures 0
 foreach name {params} {
     incr failures [magictest $name]
 }
+incr failures [tcltest original tests/original.tcl]
 incr failures [tcltest trim_range studies/trim_range/test_trim_range.tcl]
 puts [expr {$failures ? "own tests: $failures failed" : "own tests: passed"}]
 exit [expr {$failures ? 1 : 0}]

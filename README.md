@@ -27,7 +27,7 @@ make        # every layout and netlist, into build/
 make test   # the own tests, then signoff run on every signoff/NAME.toml
 ```
 
-`make gallery_pair` (or any other cell name) builds one cell. `.ci/run` installs the Debian packages above, runs `make test` and prints the pending list.
+`make gallery_pair` (or any other cell name) builds one cell. `make check-original` compares every leaf cell with the kit's own cells and is part of `make test`, because signoff makes no such check for an analog configuration (see the buttile:original row of signoff/pending). `.ci/run` installs the Debian packages above, runs `make test` and prints the pending list.
 
 ## Using the library
 
