@@ -86,7 +86,7 @@ The pair's sigma agrees with a Pelgrom estimate of 2.73 mV from the kit's thresh
 
 ## Continuous integration
 
-`.ci/run` on a clean clone with an empty HOME builds the three gallery cells, runs the own tests and runs `signoff run signoff/tiles.toml` whole. Its first green run took 20 s on an 8-core machine. The same run held to 2 cores with `taskset -c 0,1` took 49 s, well inside the 60 minutes that CI allows.
+`.ci/run` on a clean clone with an empty HOME builds the three gallery cells, runs the own tests and runs `signoff run signoff/tiles.toml` whole. Its first green run took 20 s on an 8-core machine. The same run held to 2 cores with `taskset -c 0,1` took 49 s. With the leaf originality check added, a clean-clone run held to 2 cores took 73 s, well inside the 60 minutes that CI allows.
 
 ## Studies
 
