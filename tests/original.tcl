@@ -6,16 +6,7 @@ set work [file join $root build tests original]
 file delete -force $work
 file mkdir $work
 
-set failures 0
-proc check {name condition} {
-    global failures
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "  ok   $name"
-    } else {
-        puts "  FAIL $name"
-        incr failures
-    }
-}
+source [file join $root tests check.tcl]
 
 # Write a copy of a leaf with every rect passed through a command
 proc variant {name source command {extra {}}} {

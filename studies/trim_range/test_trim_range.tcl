@@ -4,19 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here trim_range.tcl]
 
-set failures 0
-set count 0
-
-proc check {name condition} {
-    global failures count
-    incr count
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "ok   $name"
-    } else {
-        puts "FAIL $name"
-        incr failures
-    }
-}
+source [file join $here .. .. tests check.tcl]
 
 # compute the edges a second way, in closed form from the end codes
 set nominal [trim::outputs 0.0]
