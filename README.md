@@ -31,10 +31,10 @@ make test   # the own tests, then signoff run on every signoff/NAME.toml
 
 ## Using the library
 
-Start Magic with the kit's start-up file, add the repository to `auto_path` and load the package:
+Start Magic with the kit's start-up file, add the folder that holds buttile/ to `auto_path` and load the package:
 
 ```
-lappend auto_path /path/to/buttile
+lappend auto_path /path/to/repository
 package require buttile
 buttile::pair -name my_pair -leaf nfet_unit -units 4 -rows 2 -outdir build
 ```
