@@ -13,7 +13,7 @@ The leaf cells were drawn in Magic on the sky130A tech file and are committed as
 
 ## Unit size
 
-Every transistor unit is one finger of W 2 um and L 1 um. The length is nearly three times the 0.35 um minimum, so threshold roll-off and output conductance stay small and the mirror ratio does not depend on drain voltage much. The width keeps the unit clear of narrow-width threshold shifts while it still fits a 2.4 um pitch. With 2 um² of gate, one unit has a threshold sigma of about 3.9 mV (the kit's A_vt of 5.46 mV um for nfet_01v8_lvt), and a matched device of n units has 1/sqrt(n) of that. The 1:4 gallery mirror runs each unit at 5 uA, which puts it in moderate inversion at about 0.1 V of overdrive.
+Every transistor unit is one finger of W 2 um and L 1 um. The length is nearly three times the 0.35 um minimum, so threshold roll-off and output conductance stay small and the mirror ratio does not depend on drain voltage much. The width keeps the unit clear of narrow-width threshold shifts while it still fits a 2.4 um pitch. With 2 um² of gate, one unit has a threshold sigma of about 3.9 mV (the kit's A_vt of 5.46 mV um for nfet_01v8_lvt), and a matched device of n units has 1/sqrt(n) of that. The 1:4 gallery mirror runs each unit at 5 uA. One ngspice operating point of a diode-connected nfet unit at 5 uA (libs.tech/combined models, tt, 27 degC) gave Vgs 0.613 V against Vth 0.489 V, so the unit sits in moderate inversion at about 0.12 V of overdrive.
 
 ## Drawing rules
 
