@@ -1,6 +1,6 @@
 # Gallery testbenches
 
-The two testbenches measure the gallery cells that the tiler generates. signoff runs them on the extracted netlists at tt, ss and ff (vdd 1.8 V, 27 °C) and supplies the models, the cells, the temperature and the mismatch seed. The decks load no models or cells of their own, and you must not add a seed or a mismatch switch to them.
+The testbenches measure the gallery cells that the tiler generates. signoff runs them on the extracted netlists at tt, ss and ff (vdd 1.8 V, 27 °C) and supplies the models, the cells, the temperature and the mismatch seed. The decks load no models or cells of their own, and you must not add a seed or a mismatch switch to them.
 
 ## Mirror ratio
 
@@ -57,4 +57,4 @@ Every run takes 5 to 6 s on one thread, most of which is spent reading the model
 
 ## Pfet mirror
 
-`mirror_p.sp` measures `gallery_mirror_p` in the same way. The input current is drawn from `in` to ground, and the sense sources are turned so that both currents read positive. No row of the specification uses this figure, so signoff records it and judges nothing against it. On the extracted layout, `signoff sim signoff/tiles.toml mirror_p` printed 0.0044 % at tt, 0.0046 % at ss and 0.0039 % at ff. With one sense source turned the other way the deck reads 200 %, which is the signature of a reversed current.
+`mirror_p.sp` measures `gallery_mirror_p` in the same way. The input current is drawn from `in` to ground, and the sense sources are turned so that both currents read positive. The mirror_p_ratio row of the specification holds the figure to at most 1 %. On the extracted layout, `signoff run signoff/tiles.toml` gave 0.0044 % at tt, 0.0046 % at ss and 0.0039 % at ff. With one sense source turned the other way the deck reads 200 %, which is the signature of a reversed current.
