@@ -12,7 +12,7 @@ SOURCES = $(wildcard buttile/*.tcl) $(wildcard leaf/*.mag)
 CONFIGS = $(wildcard signoff/*.toml)
 TOMLS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test test-own check-original signoff clean $(CELLS)
+.PHONY: all test test-own check-original check-centroid signoff clean $(CELLS)
 
 all: $(CELLS)
 
@@ -25,7 +25,7 @@ build/mag/%.mag build/netlist/%.spice &: gallery/gallery.tcl $(SOURCES)
 	@GALLERY_CELL=$* $(MAGIC) $< < /dev/null > build/log/$*.log 2>&1 || { tail -20 build/log/$*.log; exit 1; }
 	@test -s build/mag/$*.mag && test -s build/netlist/$*.spice
 
-test: all test-own check-original signoff
+test: all test-own check-original check-centroid signoff
 
 test-own:
 	@tclsh tests/run.tcl
@@ -34,6 +34,10 @@ test-own:
 check-original:
 	@echo "check-original"
 	@tclsh tools/original.tcl leaf $(wildcard $(PDK_ROOT)/$(PDK)/libs.ref/*/mag)
+
+# Prove from each built layout that the centroids of every matched group coincide
+check-centroid: all
+	@tclsh tools/centroid.tcl $(CELLS:%=build/mag/%.mag)
 
 # Run every signoff configuration whole
 signoff: all
