@@ -57,5 +57,6 @@ foreach name {params} {
 }
 incr failures [tcltest original tests/original.tcl]
 incr failures [tcltest trim_range studies/trim_range/test_trim_range.tcl]
+incr failures [tcltest centroid tests/centroid.tcl]
 puts [expr {$failures ? "own tests: $failures failed" : "own tests: passed"}]
 exit [expr {$failures ? 1 : 0}]
