@@ -41,7 +41,7 @@ Findings on the plan
      - In a 32-tap string of one unit per segment, each segment's centroid is its own unit. As one group a correct string fails the centroid check, and one by one the check passes trivially, even for a tiler patched to scramble the order.
      - medium
      - Each segment is two half units at positions k and 2N-1-k, so every segment's centroid is the string's centre. The segments form one matched group, a device of one unit is reported as no proof, and the order patch is run against every gallery cell, the string included.
-     - The pair and mirror are built with the tiler core and go through ``signoff/tiles.toml``. The check is ``buttile:centroid`` with ``buttile:fault:centroid_order``, and the string is ``buttile:string`` with ``tiles:spec:string_linearity``.
+     - ``make check-centroid`` (tools/centroid.tcl) passes on gallery_pair, gallery_mirror and gallery_mirror_p, and ``tests/centroid.tcl`` holds its cases, the one-device group reported as no proof among them. The ``centroid_order`` fault of ``signoff/tiles.toml`` fails the check on all three cells. The check joins every device that shares a drain, gate or source net into one group, so two cases that it gets wrong stay as listed misses, ``buttile:test:centroid_two_pairs_shared`` and ``buttile:test:centroid_off_ends``. The string, its segments of two half units and the order fault's run against it wait in ``buttile:string`` and ``tiles:spec:string_linearity``.
    * - 6
      - A 0 to 5 mA step in 1 us asks the gate to rise about 0.3 V while 102 pF holds 5 mA for only 1.2 ns per 60 mV. A gate-dominant 300 kHz loop dips 0.1 to 0.25 V against 60 mV, and charging the gate at start-up takes about 200 us against 50 us.
      - medium (stretch rows)

@@ -27,7 +27,7 @@ make        # every layout and netlist, into build/
 make test   # the own tests, then signoff run on every signoff/NAME.toml
 ```
 
-`make gallery_pair` (or any other cell name) builds one cell. `make check-original` compares every leaf cell with the kit's own cells and is part of `make test`, because signoff makes no such check for an analog configuration (see the buttile:original row of signoff/pending). `.ci/run` installs the Debian packages above, runs `make test` and prints the pending list.
+`make gallery_pair` (or any other cell name) builds one cell. `make check-centroid` proves from each built gallery layout that the centroids of every matched device coincide (doc/user_guide.rst says what that proves and what it does not). `make check-original` compares every leaf cell with the kit's own cells and is part of `make test`, because signoff makes no such check for an analog configuration (see the buttile:original row of signoff/pending). `.ci/run` installs the Debian packages above, runs `make test` and prints the pending list.
 
 ## Using the library
 
@@ -80,9 +80,12 @@ The figures below come from `signoff run signoff/tiles.toml` on the extracted ne
 |---|---|---|
 | mirror_ratio at tt | 0.0091 % | at most 1 % |
 | mirror_ratio at ss, ff | 0.0090 %, 0.0092 % | at most 1 % |
+| mirror_p_ratio at tt, ss, ff | 0.0044 %, 0.0046 %, 0.0039 % | at most 1 % |
 | pair_offset_sigma at tt, 30 samples | 2.63 mV | none (stretch row) |
 
 The pair's sigma agrees with a Pelgrom estimate of 2.73 mV from the kit's threshold mismatch constant (benches/README.md).
+
+The same run plants the centroid_order fault, a pattern engine that swaps two unlike units of the first row. The centroid check fails on all three gallery cells with it, with centroids 1.2 um apart in the pair and 1.5 um apart in both mirrors. Both figures agree with a hand calculation: swapping two neighbours 2.4 um apart moves each side of the pair, of 4 units, by 2.4/4 = 0.6 um the other way, and the mirror's branches of 2 and 8 units by 1.2 um and 0.3 um.
 
 ## Continuous integration
 
