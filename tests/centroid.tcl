@@ -106,12 +106,7 @@ foreach {name status pattern options names} $table {
 }
 
 # Cases that the check gets wrong, each listed in signoff/pending as buttile:test:centroid_NAME
-set misses {}
-set channel [open signoff/pending]
-foreach line [split [read $channel] \n] {
-    if {[regexp {^buttile:test:centroid_(\S+)} $line -> id]} { lappend misses $id }
-}
-close $channel
+set misses [listed_misses buttile:test:centroid_]
 set missed 0
 set table {
     two_pairs_shared "two ABBA pairs side by side that share their source, each centred on its own"

@@ -1,5 +1,7 @@
 # Shared test assertion
 
+set pending [file join [file dirname [file normalize [info script]]] .. signoff pending]
+
 set failures 0
 set count 0
 
@@ -13,4 +15,18 @@ proc check {name condition} {
         puts "  FAIL $name"
         incr failures
     }
+}
+
+# Read the ids of the listed misses, the pending rows that begin with a prefix
+proc listed_misses {prefix} {
+    global pending
+    set ids {}
+    set channel [open $pending]
+    foreach line [split [read $channel] \n] {
+        if {[string match $prefix* $line]} {
+            lappend ids [string range [lindex [split $line] 0] [string length $prefix] end]
+        }
+    }
+    close $channel
+    return $ids
 }

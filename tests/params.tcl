@@ -3,6 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path $root
 package require buttile
+source [file join $root tests check.tcl]
 
 # Gather leaf cells and damaged ones in one folder
 set work [file join $root build tests params]
@@ -27,15 +28,7 @@ proc drains {path} {
 }
 
 # Read the listed misses
-set misses {}
-set pending [file join $root signoff pending]
-if {[file readable $pending]} {
-    set channel [open $pending]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^buttile:test:(\S+)} $line -> id]} { lappend misses $id }
-    }
-    close $channel
-}
+set misses [listed_misses buttile:test:]
 
 # Run every case
 set channel [open [file join $root tests cases params.txt]]

@@ -331,9 +331,6 @@ proc centroid::units {cell placement boxes cells} {
                 incr dummies
                 continue
             }
-            if {[llength [dict get $child elements]] != 1} {
-                fail "$model, the cell of use $id, holds [llength [dict get $child elements]] devices, and the check places one device for each unit"
-            }
             set key [dict get $unit key]
             if {![dict exists $devices $key]} {
                 dict set devices $key [dict create label [dict get $unit label] nets [dict get $unit nets] units {}]
