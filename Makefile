@@ -7,7 +7,7 @@ PDK ?= sky130A
 MAGICRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS = gallery_pair gallery_mirror gallery_mirror_p
+CELLS = gallery_pair gallery_mirror gallery_mirror_p gallery_string gallery_mim gallery_cout gallery_pair_ring
 SOURCES = $(wildcard buttile/*.tcl) $(wildcard leaf/*.mag)
 CONFIGS = $(wildcard signoff/*.toml)
 TOMLS = $(filter-out %.limits.toml,$(CONFIGS))
@@ -24,6 +24,9 @@ build/mag/%.mag build/netlist/%.spice &: gallery/gallery.tcl $(SOURCES)
 	@echo "build $*"
 	@GALLERY_CELL=$* $(MAGIC) $< < /dev/null > build/log/$*.log 2>&1 || { tail -20 build/log/$*.log; exit 1; }
 	@test -s build/mag/$*.mag && test -s build/netlist/$*.spice
+
+# Build a ring cell after the cell that it surrounds
+build/mag/gallery_pair_ring.mag: build/mag/gallery_pair.mag
 
 test: all test-own check-original check-centroid signoff
 

@@ -1,10 +1,11 @@
 # buttile tiler package
 
+# Call Tcl's string command as ::string in this namespace, because buttile::string shadows it
 namespace eval buttile {
     variable home [file dirname [file normalize [info script]]]
     variable leafdir [file join [file dirname $home] leaf]
     variable maxcolumns 12
-    namespace export pair mirror
+    namespace export pair mirror ring string mimarray
 }
 
 # Report a parameter error
@@ -19,9 +20,9 @@ proc buttile::options {proc defaults arguments} {
     }
     set result $defaults
     foreach {key value} $arguments {
-        set name [string range $key 1 end]
-        if {[string index $key 0] ne "-" || ![dict exists $defaults $name]} {
-            fail $proc "unknown option $key (known: [join [lmap k [dict keys $defaults] {string cat - $k}] {, }])"
+        set name [::string range $key 1 end]
+        if {[::string index $key 0] ne "-" || ![dict exists $defaults $name]} {
+            fail $proc "unknown option $key (known: [join [lmap k [dict keys $defaults] {::string cat - $k}] {, }])"
         }
         dict set result $name $value
     }
@@ -35,7 +36,7 @@ proc buttile::options {proc defaults arguments} {
 
 # Check a count parameter
 proc buttile::positive {proc name value} {
-    if {![string is entier -strict $value]} {
+    if {![::string is entier -strict $value]} {
         fail $proc "$name must be a positive integer, got '$value'"
     }
     if {$value <= 0} {
@@ -80,5 +81,8 @@ source [file join $buttile::home grid.tcl]
 source [file join $buttile::home spice.tcl]
 source [file join $buttile::home pair.tcl]
 source [file join $buttile::home mirror.tcl]
+source [file join $buttile::home ring.tcl]
+source [file join $buttile::home string.tcl]
+source [file join $buttile::home mimarray.tcl]
 
 package provide buttile 0.1

@@ -42,6 +42,31 @@ proc buttile::grid::via {x y} {
     rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+# Start a new cell beside its file, so the leaf path it records is relative
+#   returns the folder to go back to
+proc buttile::grid::start {name outdir} {
+    set magdir [file join $outdir mag]
+    file mkdir $magdir [file join $outdir netlist]
+    set here [pwd]
+    cd $magdir
+    addpath [relative $magdir $buttile::leafdir]
+    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
+        cellname delete $name
+    }
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    return $here
+}
+
+# Label a port over a box, on one layer
+proc buttile::grid::pin {net layer x1 y1 x2 y2 index} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $net FreeSans 0.3 0 0 0 center $layer
+    port make $index
+}
+
 # Lay out rows of units between dummies and taps, route every pin to its port
 #   family   unit, dummy and tap leaf data
 #   rows     list of rows, each a list of device keys
@@ -115,20 +140,8 @@ proc buttile::grid::build {name family rows devices body ports outdir} {
     }
     set top $y
 
-    # Start a new cell beside its file, so the leaf path it records is relative
-    set magdir [file join $outdir mag]
-    file mkdir $magdir [file join $outdir netlist]
-    set here [pwd]
-    cd $magdir
+    set here [start $name $outdir]
     try {
-        addpath [relative $magdir $buttile::leafdir]
-        if {[lsearch -exact [cellname list allcells] $name] >= 0} {
-            cellname delete $name
-        }
-        cellname create $name
-        load $name
-        box values 0 0 0 0
-
         # Place leaf instances
         set spice {}
         set stubs {}
@@ -203,12 +216,7 @@ proc buttile::grid::build {name family rows devices body ports outdir} {
                 if {$low eq "" || $ytrack < $low} { set low $ytrack }
                 if {$high eq "" || $ytrack > $high} { set high $ytrack }
             }
-            rect m1 [expr {$x - $pad / 2.0}] [expr {$low - $half}] [expr {$x + $pad / 2.0}] [expr {$high + $half}]
-
-            # Label the strap as a port
-            box values [um [expr {$x - $pad / 2.0}]] [um [expr {$low - $half}]] [um [expr {$x + $pad / 2.0}]] [um [expr {$high + $half}]]
-            label $port FreeSans 0.3 0 0 0 center metal1
-            port make [incr index]
+            pin $port metal1 [expr {$x - $pad / 2.0}] [expr {$low - $half}] [expr {$x + $pad / 2.0}] [expr {$high + $half}] [incr index]
         }
 
         # Save layout and netlist from the same placement

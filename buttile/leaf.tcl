@@ -63,7 +63,10 @@ proc buttile::leaf::read {proc name} {
             set pins {S G D}
         }
         dummy { set need {device w l}; set pins {T} }
-        tap { set need {}; set pins {T} }
+        tap - ring { set need {}; set pins {T} }
+        resistor { set need {device w l}; set pins {R0 R1} }
+        capacitor { set need {device w l dummy}; set pins {T B} }
+        capdummy { set need {device w l}; set pins {B} }
         default { buttile::fail $proc "leaf cell '$name' has an unknown role '[dict get $info role]'" }
     }
     foreach key $need {
@@ -83,8 +86,12 @@ proc buttile::leaf::read {proc name} {
         if {![dict exists $info pins $pin]} {
             buttile::fail $proc "leaf cell '$name' has no $pin label"
         }
-        if {[dict get $info pins $pin layer] ne "metal1"} {
-            buttile::fail $proc "leaf cell '$name' pin $pin is not on metal1"
+        set layer metal1
+        if {[dict get $info role] in {capacitor capdummy}} {
+            set layer [dict get {T metal4 B metal3} $pin]
+        }
+        if {[dict get $info pins $pin layer] ne $layer} {
+            buttile::fail $proc "leaf cell '$name' pin $pin is not on $layer"
         }
     }
     dict set cache $name $info

@@ -70,3 +70,66 @@ proc buttile::pattern::mirror {proc input ratio rows} {
 
     return [lrepeat $rows $row]
 }
+
+# String row: segment k takes positions k and 2N-1-k
+proc buttile::pattern::halves {proc segments} {
+    set left {}
+    for {set k 0} {$k < $segments} {incr k} {
+        lappend left $k
+    }
+    return [list [concat $left [lreverse $left]]]
+}
+
+# Point-symmetric array: each slot and its opposite hold the same capacitor
+#   counts  capacitor name -> units; one odd count may take the centre slot
+proc buttile::pattern::symmetric {proc counts rows columns} {
+    set slots [expr {$rows * $columns}]
+    set total 0
+    set odd {}
+    dict for {cap count} $counts {
+        incr total $count
+        if {$count % 2} {
+            lappend odd $cap
+        }
+    }
+    if {$total != $slots} {
+        buttile::fail $proc "the capacitors hold $total units, and $rows rows of $columns fill $slots slots"
+    }
+    if {[llength $odd] > 1 || ([llength $odd] == 1 && $slots % 2 == 0)} {
+        set why [expr {$slots % 2 ? "only one capacitor may take the centre slot" : "an even array has no centre slot"}]
+        buttile::fail $proc "[join $odd {, }] with an odd count cannot be placed point-symmetrically ($why)"
+    }
+
+    # Deal the slot pairs out so that every capacitor is spread over the array
+    set pairs [expr {$slots / 2}]
+    set owed [dict map {cap count} $counts {expr {$count / 2}}]
+    set dealt [dict map {cap count} $counts {expr {0}}]
+    set order {}
+    for {set i 0} {$i < $pairs} {incr i} {
+        set best ""
+        dict for {cap need} $owed {
+            if {[dict get $dealt $cap] >= $need} continue
+            set lag [expr {double($i + 1) * $need / $pairs - [dict get $dealt $cap]}]
+            if {$best eq "" || $lag > $bestlag} {
+                set best $cap
+                set bestlag $lag
+            }
+        }
+        lappend order $best
+        dict incr dealt $best
+    }
+
+    set flat [lrepeat $slots ""]
+    for {set i 0} {$i < $pairs} {incr i} {
+        lset flat $i [lindex $order $i]
+        lset flat [expr {$slots - 1 - $i}] [lindex $order $i]
+    }
+    if {$slots % 2} {
+        lset flat $pairs [lindex $odd 0]
+    }
+    set pattern {}
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend pattern [lrange $flat [expr {$r * $columns}] [expr {($r + 1) * $columns - 1}]]
+    }
+    return $pattern
+}
