@@ -6,6 +6,7 @@ proc centroid_extract {cell} {
     extract do local
     extract all
     ext2spice hierarchy on
+    ext2spice subcircuit top on
     ext2spice format ngspice
     ext2spice scale off
     ext2spice cthresh infinite
