@@ -171,6 +171,12 @@ set table {
         1 "garbled.mag:41: unreadable line 'transform 1 0 960' in use u_2" nest_garbled
     "cell that holds itself"
         1 "FAIL cell nest_self holds itself (nest_self > nest_self)" nest_self
+    "ring tile without diffusion"
+        1 "FAIL ring tile ring_5 (ring_bare_tile) has no tap diffusion" ring_bare
+    "use whose transform skews"
+        1 "use u_1 has a transform that neither turns by a right angle nor mirrors" skew
+    "cell quad read from two files"
+        1 "cell quad is read from both" twice
 }
 foreach {name status pattern names} $table {
     expect $name $status $pattern [list {*}$leaf {*}[lmap case $names {string cat $cases/ $case .mag}]]

@@ -20,6 +20,8 @@ set cells [dict create \
     step_one_x [list box {80 -60 1842 600} pins {}] \
     ring_quad [list box {-200 -400 2200 1000} pins {}] \
     ring_step [list box {-200 -400 2200 1000} pins {}] \
+    ring_bare_tile [list box {0 0 200 200} pins {}] \
+    twin_holder [list box {80 -60 1840 600} pins {}] \
     lost [list box {0 0 200 200} pins {}] \
     empty [list box {0 0 200 200} pins {}] \
     garbled [list box {0 0 200 200} pins {}] \
@@ -55,13 +57,15 @@ proc transformed {transform rect} {
     list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]
 }
 
-# Write one layout from {KEY X Y ?flip x|y|r90? ?id NAME? ?cell CELL?} units
+# Write one layout from {KEY X Y ?flip x|y|r90? ?id NAME? ?cell CELL? ?path FOLDER?} units
 #   KEY names the nets of a side in $nets, gives the nets of each pin itself, or is - for a use
 #   without pins (an nfet_dummy unless the cell is given). A unit flipped in x or y is moved back
 #   so that its box covers the same area as an unflipped one, and r90 turns it about its origin.
+#   A path is written on the use line, and -folder puts the layout in a subfolder.
 proc layout {name units args} {
     global folder stamp cells nets
-    set options [dict merge {-cell nfet_unit -magscale {1 2} -well {} -blank {} -translation lf -damage none -ports {}} $args]
+    set options [dict merge {-cell nfet_unit -magscale {1 2} -well {} -blank {} -translation lf -damage none -ports {}
+        -folder {}} $args]
     set magscale [dict get $options -magscale]
     set lines [list magic "tech sky130A"]
     if {[llength $magscale]} {
@@ -80,7 +84,7 @@ proc layout {name units args} {
     set placed {}
     set index 0
     foreach unit $units {
-        set extra [dict merge [list flip none id u_$index cell ""] [lassign $unit key x y]]
+        set extra [dict merge [list flip none id u_$index cell "" path ""] [lassign $unit key x y]]
         set cell [dict get $extra cell]
         if {$cell eq ""} {
             set cell [expr {$key eq "-" ? "nfet_dummy" : [dict get $options -cell]}]
@@ -93,7 +97,8 @@ proc layout {name units args} {
             y { set transform [list 1 0 $x 0 -1 [expr {$y + $y1 + $y2}]] }
             r90 { set transform [list 0 -1 $x 1 0 $y] }
         }
-        lappend placed [dict create key $key cell $cell id [dict get $extra id] transform $transform box $box]
+        lappend placed [dict create key $key cell $cell id [dict get $extra id] transform $transform box $box \
+            path [dict get $extra path]]
         incr index
     }
 
@@ -148,7 +153,7 @@ proc layout {name units args} {
     # Place the units
     foreach unit $placed {
         dict with unit {}
-        lappend lines "use $cell $id" "timestamp $stamp" "transform [join $transform]" "box [join $box]"
+        lappend lines [string trim "use $cell $id $path"] "timestamp $stamp" "transform [join $transform]" "box [join $box]"
     }
     lappend lines "<< properties >>" "string generated_by tests/cases/centroid/make_cases.tcl" "<< end >>"
 
@@ -167,14 +172,18 @@ proc layout {name units args} {
             set lines [lreplace $lines $at $at "transform 1 0 960"]
         }
         empty { set lines {} }
+        skew {
+            set at [lsearch -exact $lines "transform 1 0 480 0 1 0"]
+            set lines [lreplace $lines $at $at "transform 1 1 480 0 1 0"]
+        }
     }
-    set channel [open [file join $folder $name.mag] w]
+    set channel [open [file join $folder {*}[dict get $options -folder] $name.mag] w]
     fconfigure $channel -translation [dict get $options -translation]
     if {[llength $lines]} {
         puts $channel [join $lines \n]
     }
     close $channel
-    puts "wrote $name.mag"
+    puts "wrote [file join {*}[dict get $options -folder] $name.mag]"
 }
 
 layout quad {{A 0 0} {B 480 0} {B 960 0} {A 1440 0}}
@@ -272,6 +281,13 @@ close $channel
 puts "wrote ring_cut_tile.mag"
 layout ring_cut [ring ring 0 0 4 3 -tile {5 ring_cut_tile}]
 
+# Write a ring tile without diffusion
+set channel [open [file join $folder ring_bare_tile.mag] w]
+puts -nonewline $channel [regsub {<< psubdiff >>.*?(<< locali >>)} $text {\1}]
+close $channel
+puts "wrote ring_bare_tile.mag"
+layout ring_bare [ring ring 0 0 4 3 -tile {5 ring_bare_tile}]
+
 # Resistor units in a row at a 0.7 um pitch from {R0 R1} nets, with a dummy at each end
 proc row {pairs {left {gnd gnd}}} {
     set units [list [list [list R0 [lindex $left 0] R1 [lindex $left 1]] -140 0 id dummy_left]]
@@ -334,3 +350,10 @@ layout nest_missing {{- 0 0 cell lost id pair}}
 layout nest_empty {{- 0 0 cell empty id pair}}
 layout nest_garbled {{- 0 0 cell garbled id pair}}
 layout nest_self {{- 0 0 cell nest_self id pair}}
+
+# A transform that skews, and one cell name read from two files
+layout skew {{A 0 0} {B 480 0} {B 960 0} {A 1440 0}} -damage skew
+file mkdir [file join $folder twin]
+layout quad {{A 0 0} {B 480 0} {B 960 0} {A 1440 0}} -folder twin
+layout twin_holder {{- 0 0 cell quad id inner}} -folder twin
+layout twice {{- 0 0 cell quad id first} {- 0 1000 cell twin_holder id second path twin}}

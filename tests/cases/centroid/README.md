@@ -1,6 +1,6 @@
 # Centroid test layouts
 
-Each transistor layout places nfet_unit instances in one row at a 2.4 um pitch, with a labelled metal1 stub under every pin, so that Magic's extraction gives side A the nets da, ga and s and side B the nets db, gb and s. The stubs carry no routing, because Magic joins pieces that share a label. The resistor, capacitor and ring layouts use the test leaves in leaf/ in the same way, with stubs of local interconnect on the resistor heads and of metal3 and metal4 on the capacitor plates. make_cases.tcl writes every layout here, and each says so in its generated_by property, except the test leaves in leaf/, the hand-drawn ring in hand/ and ring_cut_tile.mag, which is a damaged copy of leaf/test_ring.mag. Coordinates are in Magic's internal units of 0.005 um, which is the grid step of the check.
+Each transistor layout places nfet_unit instances in one row at a 2.4 um pitch, with a labelled metal1 stub under every pin, so that Magic's extraction gives side A the nets da, ga and s and side B the nets db, gb and s. The stubs carry no routing, because Magic joins pieces that share a label. The resistor, capacitor and ring layouts use the test leaves in leaf/ in the same way, with stubs of local interconnect on the resistor heads and of metal3 and metal4 on the capacitor plates. make_cases.tcl writes every layout here, and each says so in its generated_by property, except the test leaves in leaf/, the hand-drawn ring in hand/, and ring_cut_tile.mag and ring_bare_tile.mag, which are damaged copies of leaf/test_ring.mag. Coordinates are in Magic's internal units of 0.005 um, which is the grid step of the check.
 
 | file | what it holds | verdict |
 |---|---|---|
@@ -65,6 +65,9 @@ The string layouts place test_resistor units at a 0.7 um pitch with a dummy at e
 | nest_empty.mag | a use of empty | fail, refused |
 | nest_garbled.mag | a use of garbled | fail, refused |
 | nest_self.mag | a use of itself | fail, refused |
+| ring_bare.mag | ring_closed with tile 5 drawn from ring_bare_tile.mag, a copy of test_ring without its diffusion | fail, refused |
+| skew.mag | quad.mag with the transform of u_1 skewed to 1 1 480 0 1 0 | fail, refused |
+| twice.mag | a use of quad and a use of twin/twin_holder.mag, which holds a use of twin/quad.mag, so one cell name comes from two files | fail, refused |
 
 ## Hand-drawn ring
 
