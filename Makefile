@@ -8,6 +8,8 @@ MAGICRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS = gallery_pair gallery_mirror gallery_mirror_p gallery_string gallery_mim gallery_cout gallery_pair_ring
+# gallery_cout is one capacitor, so the centroid check has nothing to match in it
+MATCHED = $(filter-out gallery_cout,$(CELLS))
 SOURCES = $(wildcard buttile/*.tcl) $(wildcard leaf/*.mag)
 CONFIGS = $(wildcard signoff/*.toml)
 TOMLS = $(filter-out %.limits.toml,$(CONFIGS))
@@ -40,7 +42,7 @@ check-original:
 
 # Prove from each built layout that the centroids of every matched group coincide
 check-centroid: all
-	@tclsh tools/centroid.tcl $(CELLS:%=build/mag/%.mag)
+	@tclsh tools/centroid.tcl $(MATCHED:%=build/mag/%.mag)
 
 # Run every signoff configuration whole
 signoff: all

@@ -41,7 +41,7 @@ Findings on the plan
      - In a 32-tap string of one unit per segment, each segment's centroid is its own unit. As one group a correct string fails the centroid check, and one by one the check passes trivially, even for a tiler patched to scramble the order.
      - medium
      - Each segment is two half units at positions k and 2N-1-k, so every segment's centroid is the string's centre. The segments form one matched group, a device of one unit is reported as no proof, and the order patch is run against every gallery cell, the string included.
-     - ``make check-centroid`` (tools/centroid.tcl) passes on gallery_pair, gallery_mirror and gallery_mirror_p, and ``tests/centroid.tcl`` holds its cases, the one-device group reported as no proof among them. The ``centroid_order`` fault of ``signoff/tiles.toml`` fails the check on all three cells. The check joins every device that shares a drain, gate or source net into one group, so two cases that it gets wrong stay as listed misses, ``buttile:test:centroid_two_pairs_shared`` and ``buttile:test:centroid_off_ends``. The string, its segments of two half units and the order fault's run against it wait in ``buttile:string`` and ``tiles:spec:string_linearity``.
+     - ``make check-centroid`` (tools/centroid.tcl) passes on gallery_pair, gallery_mirror, gallery_mirror_p, gallery_string, gallery_mim and gallery_pair_ring. In gallery_string it joins the two half units of each segment in series and finds all 32 segment centroids at one point. ``tests/centroid.tcl`` holds its cases, among them the one-device group reported as no proof, a string of one unit per segment that fails, and strings whose half units are swapped between segments, which fail. The ``centroid_order`` fault of ``signoff/tiles.toml`` fails the check on every matched gallery cell, with the string's segments 3.06 um apart and the MIM capacitors 30.84 um apart. The string_linearity row (``benches/string.sp``) holds the string's taps to the line on the extracted layout. The check joins every device that shares a drain, gate or source net into one group, so two cases that it gets wrong stay as listed misses, ``buttile:test:centroid_two_pairs_shared`` and ``buttile:test:centroid_off_ends``.
    * - 6
      - A 0 to 5 mA step in 1 us asks the gate to rise about 0.3 V while 102 pF holds 5 mA for only 1.2 ns per 60 mV. A gate-dominant 300 kHz loop dips 0.1 to 0.25 V against 60 mV, and charging the gate at start-up takes about 200 us against 50 us.
      - medium (stretch rows)
@@ -56,7 +56,7 @@ Findings on the plan
      - The 7 by 8 output array is 53,000 um2 with its keep-out, and a dummy ring makes it about 85,600 um2. A MIM Miller or gate capacitor cannot sit under the array, and the PDK bars via2 near capm.
      - low (stretch row)
      - The output capacitor has no dummy ring, since it is not a matched device. The Miller capacitor is an nfet_01v8_lvt MOS capacitor under the array or a small MIM beside it. Circuits under the array route in li, metal 1 and metal 2, and the strip beside the array is budgeted at 6,000 um2.
-     - ``supply:cell:cout``, ``supply:layout``, ``supply:spec:area``
+     - gallery_cout in ``signoff/tiles.toml`` is the 7 by 8 array built by ``buttile::mimarray -dummies 0``. It is DRC and LVS clean, has no dummy ring and no via2, and signoff gives it 53,262 um2, which leaves 6,738 um2 of the 0.06 mm2 row beside it (README, Results). ``supply:cell:cout``, ``supply:layout`` and ``supply:spec:area`` hold the block's own figures.
 
 Later cases
 -----------

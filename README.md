@@ -2,7 +2,7 @@
 
 buttile is a Magic 8.3 Tcl library that tiles hand-drawn SKY130 leaf cells into matched analog primitives. Each primitive is placed in a common-centroid pattern, framed by dummies and taps, and routed to labelled ports. The library writes the layout and the SPICE subcircuit of every cell from the same placement, so the netlist that LVS compares against is exactly what was drawn.
 
-The library is proved on the supply of a wake-up receiver: a threshold-voltage reference feeding a native-NMOS-pass regulator with a 5-bit trimmed divider and a 100 pF MIM output capacitor. This release holds the tiler core, the leaf cells, the common-centroid pair and the ratioed mirror. What is not built yet stands in signoff/pending.
+The library is proved on the supply of a wake-up receiver: a threshold-voltage reference feeding a native-NMOS-pass regulator with a 5-bit trimmed divider and a 100 pF MIM output capacitor. This release holds the tiler core, the leaf cells and all five primitives: the common-centroid pair, the ratioed mirror, the tapped resistor string, the MIM capacitor array and the guard ring. What is not built yet stands in signoff/pending.
 
 ## What you need
 
@@ -52,15 +52,40 @@ Each call writes `OUTDIR/mag/NAME.mag` and `OUTDIR/netlist/NAME.spice`. The outp
 | buttile::mirror | -name, -leaf, -rows, -body, -outdir | as for the pair | rows 2 |
 | | -ratio | output units for each input unit, a positive integer | required |
 | | -input | input units, shared evenly over the rows | 2 |
+| buttile::string | -name, -outdir | as for the pair | required |
+| | -leaf | resistor half unit (res_unit) | required |
+| | -segments | segments N, at least 2 | 32 |
+| | -tile | substrate ring tile | ptap_ring |
+| | -body | net of the ring, the dummies and the resistor bodies | gnd |
+| buttile::mimarray | -name, -outdir | as for the pair | required |
+| | -leaf | capacitor unit (mim_unit) | required |
+| | -caps | capacitor names with their unit counts, in port order, for example {a 2 b 2} | required |
+| | -rows, -columns | size of the array without dummies; rows times columns must equal the units | required |
+| | -dummies | 1 for a ring of dummy units around the array, 0 for none | 1 |
+| | -bottom | net of the shared bottom plate | bot |
+| buttile::ring | -name, -outdir | as for the pair | required |
+| | -cell | an already built cell in OUTDIR to surround | required |
+| | -net | net of the ring | required |
+| | -tile | ring tile (ptap_ring for a substrate ring, ntap_ring for a well ring) | ptap_ring |
+| | -space | least clearance in um between the cell's box and the ring | 1.0 |
 
-A row holds at most 12 units, so that every unit sits within reach of the taps at the row's ends.
+A row of the pair or mirror holds at most 12 units, so that every unit sits within reach of the taps at the row's ends.
 
 | cell | ports |
 |---|---|
 | pair | da, db (drains), ga, gb (gates), s (common source), body |
 | mirror | in (diode-connected input), out, body (sources) |
+| string | t0 to tN (taps, t0 at the bottom), body |
+| mimarray | one port for each capacitor's top plate, in the order of -caps, then the bottom plate |
+| ring | the ports of the surrounded cell, then the ring's net unless the cell already has it |
 
 The pair places its two devices as ABBA in one row and BAAB in the next. The mirror makes every row a palindrome with the same count of input and output units, so both devices have their centroid at the array's centre. Every row is framed by a dummy unit and a tap at each end, and a row of dummies lies above and below the array. Each pin drops to a metal2 track in the channel below its row, and each net's tracks meet on a metal1 strap at the right of the array that carries the port label.
+
+The string places its 2N half units in one row. Segment k is the half unit at position k and the one at position 2N-1-k, joined in series through a net of its own, so the centroid of every segment is the centre of the row and a linear gradient of sheet resistance changes every segment by the same amount. A dummy half unit with both ends on the body sits at each end of the row. The lower ends drop to tracks in the channel below the row, which carry the taps, and the upper ends rise to tracks above it, which join the two halves of each segment. Each track is metal2 with metal3 on top, joined at every pin, because the track resistance adds to the segments unevenly. Every tap is labelled on its track, and a substrate ring of ptap_ring tiles surrounds the whole string.
+
+The MIM array places each capacitor's units point-symmetrically about the array's centre. The slot pairs that face each other through the centre are dealt out in turn, so two capacitors of equal size fall into a checkerboard. A capacitor with an odd count takes the centre slot, which exists only when the rows and columns are both odd. All bottom plates form one metal3 sheet. With more than one capacitor, or with dummies, every row has a channel below it where each unit's top plate drops on metal4 to its capacitor's metal5 track, and the tracks meet on a metal4 strap at the right that carries the port label. A lone capacitor with no dummies, such as the regulator's output capacitor, is instead covered by one metal4 sheet and has no channels.
+
+The ring places a closed loop of square tap tiles around a cell that the tiler has already built. The inside of the loop is rounded up to whole tiles, so the clearance is between -space and -space plus one tile. The ports of the inner cell are labelled again in the ring cell. Where the ring's net is a port of the inner cell, a bar on that port's layer joins the port's label to the nearest side of the ring, so you must leave that path free of other metal on the same layer. The tiler's own cells always have it, because the body strap is the rightmost.
 
 The leaf cells and their sizing are described in leaf/README.md, and the benches in benches/README.md.
 
@@ -71,6 +96,10 @@ The leaf cells and their sizing are described in leaf/README.md, and the benches
 | gallery_pair | gallery/gallery.tcl | nfet_01v8_lvt pair, 4 units a side in 2 rows |
 | gallery_mirror | gallery/gallery.tcl | nfet_01v8_lvt 1:4 mirror, 2 input and 8 output units in 2 rows, for 10 uA |
 | gallery_mirror_p | gallery/gallery.tcl | the same mirror in pfet_01v8_lvt |
+| gallery_string | gallery/gallery.tcl | the divider's string of 32 segments of res_xhigh_po, two half units each |
+| gallery_mim | gallery/gallery.tcl | two matched capacitors of 2 units each in a checkerboard, with a dummy ring |
+| gallery_cout | gallery/gallery.tcl | the regulator's output capacitor, 7 by 8 units in one capacitor, no dummies |
+| gallery_pair_ring | gallery/gallery.tcl | gallery_pair inside a substrate ring on gnd |
 
 ## Results
 
@@ -81,11 +110,18 @@ The figures below come from `signoff run signoff/tiles.toml` on the extracted ne
 | mirror_ratio at tt | 0.0091 % | at most 1 % |
 | mirror_ratio at ss, ff | 0.0090 %, 0.0092 % | at most 1 % |
 | mirror_p_ratio at tt, ss, ff | 0.0044 %, 0.0046 %, 0.0039 % | at most 1 % |
+| string_linearity at tt, ss, ff | 0.0441 LSB at each | at most 0.25 LSB |
 | pair_offset_sigma at tt, 30 samples | 2.63 mV | none (stretch row) |
 
 The pair's sigma agrees with a Pelgrom estimate of 2.73 mV from the kit's threshold mismatch constant (benches/README.md).
 
-The same run plants the centroid_order fault, a pattern engine that swaps two unlike units of the first row. The centroid check fails on all three gallery cells with it, with centroids 1.2 um apart in the pair and 1.5 um apart in both mirrors. Both figures agree with a hand calculation: swapping two neighbours 2.4 um apart moves each side of the pair, of 4 units, by 2.4/4 = 0.6 um the other way, and the mirror's branches of 2 and 8 units by 1.2 um and 0.3 um.
+The limits file sets no resistor corner, so the string runs on typical resistors at all three corners and gives the same figure. Nearly all of it is the wiring of the extracted layout, as benches/README.md shows with a hand estimate.
+
+The same run plants two faults, and the centroid check catches both. The centroid_order fault makes the pattern engine swap two unlike units of the first row. The check then fails on every matched gallery cell, with centroids 1.2 um apart in the pair (also inside gallery_pair_ring), 1.5 um in both mirrors, 3.06 um between two segments of the string and 30.84 um between the MIM capacitors. Each figure agrees with a hand calculation. Swapping two neighbours 2.4 um apart moves each side of the pair, of 4 units, by 2.4/4 = 0.6 um the other way, and the mirror's branches of 2 and 8 units by 1.2 um and 0.3 um. In the string the first two half units swap, so segments 0 and 1 each move by half of the 3.06 um pitch in opposite directions. In the 2 by 2 MIM array the swap puts both units of a in one column and both of b in the other, one 30.84 um pitch apart. The ring_segment fault makes the ring procedure leave out one tile, and the check reports both rings (gallery_string and gallery_pair_ring) as open.
+
+## Area of the output capacitor
+
+gallery_cout, the regulator's 7 by 8 output array with no dummy ring, measures 215.88 by 246.72 um, and `signoff run signoff/tiles.toml` gives its area as 53,262 um2 (gallery_cout.area_um2). The specification's area row allows 0.06 mm2 for the whole block, which leaves 6,738 um2 beside the array. That is 738 um2 more than the 6,000 um2 strip that the area budget sets aside for the circuits that do not fit under the array.
 
 ## Continuous integration
 

@@ -58,3 +58,23 @@ Every run takes 5 to 6 s on one thread, most of which is spent reading the model
 ## Pfet mirror
 
 `mirror_p.sp` measures `gallery_mirror_p` in the same way. The input current is drawn from `in` to ground, and the sense sources are turned so that both currents read positive. The mirror_p_ratio row of the specification holds the figure to at most 1 %. On the extracted layout, `signoff run signoff/tiles.toml` gave 0.0044 % at tt, 0.0046 % at ss and 0.0039 % at ff. With one sense source turned the other way the deck reads 200 %, which is the signature of a reversed current.
+
+## String linearity
+
+`string.sp` holds `gallery_string` at 1 V across its end taps (t0 at ground, t32 at 1 V), with the body at ground, and solves one operating point. The LSB is the end-tap voltage over 32, and the error of each inner tap is its distance from the straight line through the end taps. The deck prints the largest magnitude as `inl_lsb`, rounded to 1e-4 LSB.
+
+`tests/string_bench.tcl` runs the deck on stand-in strings of plain resistors (tests/cases/string_bench, written by its make_cases.tcl) and compares the figure with the same error worked out from the resistor values in the test. The stand-ins are test inputs only, never a design.
+
+| Stand-in | Deck (LSB) | Hand (LSB) |
+|---|---|---|
+| 32 equal segments | 0 | 0 |
+| first segment 10 % high | 0.0966 | 0.0966 |
+| last segment 10 % high | 0.0966 | 0.0966 |
+| segment 3 10 % high, segment 20 5 % low | 0.0936 | 0.0936 |
+| segment 3 5 % low, segment 20 10 % high | 0.0811 | 0.0811 |
+| first segment high by 0.2502 LSB of error | 0.2502 | 0.2502 |
+| string cut below tap 6 | 26 | 26 |
+
+For one high segment the hand figure is 31 d/(32 R + d) LSB at tap 1, with R the segment and d its excess. A stand-in whose subcircuit has the wrong name, or is cut off, makes ngspice fail and the deck prints no figure.
+
+On the extracted layout, `signoff run signoff/tiles.toml` gave 0.0441 LSB at tt, ss and ff against the row's 0.25 LSB. The three corners agree because the limits file sets no resistor corner, so every run uses typical resistors. The schematic netlist gives 0.002 LSB (`signoff sim signoff/tiles.toml string --schematic`), so nearly all of the error is the wiring. A hand estimate agrees in size. The track of tap k and the net between the halves of segment k both span the row from position k to its mirror, and both lie in series with the string, so the segments shrink by about four track pitches of wire for each step towards the centre. That makes the error a parabola with its peak at the middle tap, 4 r N²/8 over the segment resistance, where r is the wire of one 3.06 um pitch. With 0.5 um tracks of metal2 and metal3 in parallel (125 and 47 mohm per square), r is 0.21 ohm, and 512 × 0.21 / 3200 gives 0.033 LSB. The via and metal1 stubs, which grow longer for the outer tracks, add to it. With metal2 alone the extracted string gave 0.1236 LSB, which is why the tracks carry metal3.
