@@ -112,10 +112,13 @@ proc buttile::mimarray::build {name unit dummy pattern caps bottom outdir} {
             buttile::grid::pin $bottom metal3 0 0 $right $top [incr index]
         } else {
             # Drop each top plate to its capacitor's metal5 track in the channel below
+            #   The track order turns by one place from row to row, so that every capacitor
+            #   gets the same stub lengths and track positions over the array.
             set half [expr {$track / 2.0}]
+            set count [llength $caps]
             foreach stub $stubs {
                 lassign $stub cap x1 x2 base r
-                set k [lsearch -exact $caps $cap]
+                set k [expr {([lsearch -exact $caps $cap] + $r) % $count}]
                 set y [expr {$base - $margin - $pitch * $k - $half}]
                 set x [expr {($x1 + $x2) / 2.0}]
                 buttile::grid::rect m4 $x1 [expr {$y - $half}] $x2 [expr {$base + 0.01}]
@@ -123,19 +126,20 @@ proc buttile::mimarray::build {name unit dummy pattern caps bottom outdir} {
             }
 
             # Run the tracks out to one metal4 strap for each capacitor
-            set k 0
+            set i 0
             foreach cap $caps {
-                set x [expr {$right + $strapgap + $pitch * $k + $half}]
-                set rows [llength $pattern]
-                set low [expr {$channel - $margin - $pitch * $k - $track}]
-                set high [expr {$low + ($rows - 1) * ($height + $channel) + $track}]
-                for {set r 0} {$r < $rows} {incr r} {
+                set x [expr {$right + $strapgap + $pitch * $i + $half}]
+                set low ""
+                for {set r 0} {$r < [llength $pattern]} {incr r} {
+                    set k [expr {($i + $r) % $count}]
                     set y [expr {$r * ($height + $channel) + $channel - $margin - $pitch * $k - $half}]
                     buttile::grid::rect m5 0 [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
                     via4 $x $y
+                    if {$low eq ""} { set low [expr {$y - $half}] }
+                    set high [expr {$y + $half}]
                 }
                 buttile::grid::pin $cap metal4 [expr {$x - $half}] $low [expr {$x + $half}] $high [incr index]
-                incr k
+                incr i
             }
             buttile::grid::pin $bottom metal3 [expr {$right - $width}] 0 $right $channel [incr index]
             set right [expr {$right + $strapgap + $pitch * [llength $caps]}]

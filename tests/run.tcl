@@ -58,6 +58,6 @@ foreach name {params} {
 incr failures [tcltest original tests/original.tcl]
 incr failures [tcltest trim_range studies/trim_range/test_trim_range.tcl]
 incr failures [tcltest centroid tests/centroid.tcl]
-incr failures [tcltest string_bench tests/string_bench.tcl]
+incr failures [tcltest benches tests/benches.tcl]
 puts [expr {$failures ? "own tests: $failures failed" : "own tests: passed"}]
 exit [expr {$failures ? 1 : 0}]

@@ -27,7 +27,7 @@ make        # every layout and netlist, into build/
 make test   # the own tests, then signoff run on every signoff/NAME.toml
 ```
 
-`make gallery_pair` (or any other cell name) builds one cell. `make check-centroid` proves from each built gallery layout that the centroids of every matched device coincide (doc/user_guide.rst says what that proves and what it does not). `make check-original` compares every leaf cell with the kit's own cells and is part of `make test`, because signoff makes no such check for an analog configuration (see the buttile:original row of signoff/pending). `.ci/run` installs the Debian packages above, runs `make test` and prints the pending list.
+`make gallery_pair` (or any other cell name) builds one cell. `make check-centroid` proves from each built gallery layout that the centroids of every matched device coincide and that every guard ring is one closed loop (doc/user_guide.rst says what that proves and what it does not). It runs on every gallery cell but gallery_cout, which is one capacitor with nothing to match. `make check-original` compares every leaf cell with the kit's own cells and is part of `make test`, because signoff makes no such check for an analog configuration (see the buttile:original row of signoff/pending). `.ci/run` installs the Debian packages above, runs `make test` and prints the pending list.
 
 ## Using the library
 
@@ -111,11 +111,13 @@ The figures below come from `signoff run signoff/tiles.toml` on the extracted ne
 | mirror_ratio at ss, ff | 0.0090 %, 0.0092 % | at most 1 % |
 | mirror_p_ratio at tt, ss, ff | 0.0044 %, 0.0046 %, 0.0039 % | at most 1 % |
 | string_linearity at tt, ss, ff | 0.0441 LSB at each | at most 0.25 LSB |
+| mim_ratio at tt, ss, ff (own row) | 0.0043 % at each | at most 0.015 % |
+| cout_capacitance at tt, ss, ff (own row) | 106.32 pF at each | at least 100 pF |
 | pair_offset_sigma at tt, 30 samples | 2.63 mV | none (stretch row) |
 
 The pair's sigma agrees with a Pelgrom estimate of 2.73 mV from the kit's threshold mismatch constant (benches/README.md).
 
-The limits file sets no resistor corner, so the string runs on typical resistors at all three corners and gives the same figure. Nearly all of it is the wiring of the extracted layout, as benches/README.md shows with a hand estimate.
+The limits file sets no resistor or capacitor corner, so the string and both MIM arrays run on typical passives at all three corners and give the same figure there. Nearly all of the string's error is the wiring of the extracted layout, as benches/README.md shows with a hand estimate. The two own rows are not in the specification. mim_ratio keeps the wiring of a matched MIM pair below the random ratio sigma that the kit gives it, and cout_capacitance keeps the output array at the 100 pF that the regulator is designed around.
 
 The same run plants two faults, and the centroid check catches both. The centroid_order fault makes the pattern engine swap two unlike units of the first row. The check then fails on every matched gallery cell, with centroids 1.2 um apart in the pair (also inside gallery_pair_ring), 1.5 um in both mirrors, 3.06 um between two segments of the string and 30.84 um between the MIM capacitors. Each figure agrees with a hand calculation. Swapping two neighbours 2.4 um apart moves each side of the pair, of 4 units, by 2.4/4 = 0.6 um the other way, and the mirror's branches of 2 and 8 units by 1.2 um and 0.3 um. In the string the first two half units swap, so segments 0 and 1 each move by half of the 3.06 um pitch in opposite directions. In the 2 by 2 MIM array the swap puts both units of a in one column and both of b in the other, one 30.84 um pitch apart. The ring_segment fault makes the ring procedure leave out one tile, and the check reports both rings (gallery_string and gallery_pair_ring) as open.
 

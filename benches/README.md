@@ -63,7 +63,7 @@ Every run takes 5 to 6 s on one thread, most of which is spent reading the model
 
 `string.sp` holds `gallery_string` at 1 V across its end taps (t0 at ground, t32 at 1 V), with the body at ground, and solves one operating point. The LSB is the end-tap voltage over 32, and the error of each inner tap is its distance from the straight line through the end taps. The deck prints the largest magnitude as `inl_lsb`, rounded to 1e-4 LSB.
 
-`tests/string_bench.tcl` runs the deck on stand-in strings of plain resistors (tests/cases/string_bench, written by its make_cases.tcl) and compares the figure with the same error worked out from the resistor values in the test. The stand-ins are test inputs only, never a design.
+`tests/benches.tcl` runs the deck on stand-in strings of plain resistors (tests/cases/benches, written by its make_cases.tcl) and compares the figure with the same error worked out from the resistor values in the test. The stand-ins are test inputs only, never a design.
 
 | Stand-in | Deck (LSB) | Hand (LSB) |
 |---|---|---|
@@ -78,3 +78,15 @@ Every run takes 5 to 6 s on one thread, most of which is spent reading the model
 For one high segment the hand figure is 31 d/(32 R + d) LSB at tap 1, with R the segment and d its excess. A stand-in whose subcircuit has the wrong name, or is cut off, makes ngspice fail and the deck prints no figure.
 
 On the extracted layout, `signoff run signoff/tiles.toml` gave 0.0441 LSB at tt, ss and ff against the row's 0.25 LSB. The three corners agree because the limits file sets no resistor corner, so every run uses typical resistors. The schematic netlist gives 0.002 LSB (`signoff sim signoff/tiles.toml string --schematic`), so nearly all of the error is the wiring. A hand estimate agrees in size. The track of tap k and the net between the halves of segment k both span the row from position k to its mirror, and both lie in series with the string, so the segments shrink by about four track pitches of wire for each step towards the centre. That makes the error a parabola with its peak at the middle tap, 4 r N²/8 over the segment resistance, where r is the wire of one 3.06 um pitch. With 0.5 um tracks of metal2 and metal3 in parallel (125 and 47 mohm per square), r is 0.21 ohm, and 512 × 0.21 / 3200 gives 0.033 LSB. The via and metal1 stubs, which grow longer for the outer tracks, add to it. With metal2 alone the extracted string gave 0.1236 LSB, which is why the tracks carry metal3.
+
+## MIM ratio
+
+`mim.sp` drives both top plates of `gallery_mim` from equal AC sources at 0.6 V DC with the bottom plate at ground, so no current flows between the two capacitors, and takes each capacitance from its source's current at 100 kHz. It prints `ca_pf` and the magnitude of ca/cb − 1 as `ratio_error_pct`, rounded to 1e-4 %. The own row mim_ratio of `signoff/tiles.toml` holds the error to 0.015 %. That bar is the random ratio sigma of two capacitors of two units each under the kit's MIM mismatch term (0.0047/sqrt(W L) for one 900 um2 unit, 0.016 % for the ratio), so the systematic error of the wiring must stay below the random one.
+
+The schematic netlist gives 3.6361 pF for each capacitor, twice the 1.818 pF of one unit from a single AC run of the device, and a ratio error of 0. The first extracted layout gave 0.0759 %, because both capacitors' tracks kept one order in every channel, so b's stubs were always one track longer. The tiler now turns the track order by one place from row to row, and the extracted layout gives 0.0043 % (`signoff sim signoff/tiles.toml mim`, tt).
+
+## Output capacitor
+
+`cout.sp` biases the top plate of `gallery_cout` at 1.2 V, the regulator's output, and prints its capacitance at 100 kHz as `cap_pf`. The own row cout_capacitance holds it to at least 100 pF. The schematic gives 101.81 pF, which is 56 times the 1.818 pF of one unit. The extracted layout gives 106.32 pF at tt. The difference is the 4,476 fF between the metal4 and metal3 sheets that the extraction adds beside the devices (leaf/README.md), which a hand sum of 101.81 and 4.48 pF reproduces to 0.03 pF.
+
+`tests/benches.tcl` runs all three decks on stand-in cells of plain resistors and capacitors (tests/cases/benches, written by its make_cases.tcl). The MIM stand-ins have either capacitor 1 % high (the deck gives 1 % and 0.9901 %) and one just past the row (0.016 %), and the output capacitor stand-ins are 100 pF and 99.9 pF. A stand-in whose subcircuit has the wrong name makes every deck print no figure.
