@@ -152,20 +152,48 @@ proc buttile::ring {args} {
             buttile::grid::pin $port [dict get $label layer] {*}[dict get $label box] [incr index]
         }
 
-        # Join the ring to the inner port of its net, straight to the nearest side
+        # Join the ring to the inner port of its net, straight to the nearest side that crosses no other port
         lassign [dict get $ring inner] ix1 iy1 ix2 iy2
         if {$net in $innerports} {
             set label [dict get $labels $net]
+            set layer [dict get $label layer]
+            if {$layer ni {metal1 metal2}} {
+                buttile::fail ring "port $net of $cell is labelled on $layer, and the ring joins a port on metal1 or metal2 only"
+            }
             lassign [dict get $label box] lx1 ly1 lx2 ly2
             set cx [expr {($lx1 + $lx2) / 2.0}]
             set cy [expr {($ly1 + $ly2) / 2.0}]
-            set w [expr {min(0.5, $lx2 - $lx1, $ly2 - $ly1) / 2.0}]
-            set reach [lsort -real -index 0 [list \
-                [list [expr {$ix2 - $lx2}] $lx1 [expr {$cy - $w}] [expr {$ix2 + 0.1}] [expr {$cy + $w}]] \
-                [list [expr {$lx1 - $ix1}] [expr {$ix1 - 0.1}] [expr {$cy - $w}] $lx2 [expr {$cy + $w}]] \
-                [list [expr {$iy2 - $ly2}] [expr {$cx - $w}] $ly1 [expr {$cx + $w}] [expr {$iy2 + 0.1}]] \
-                [list [expr {$ly1 - $iy1}] [expr {$cx - $w}] [expr {$iy1 - 0.1}] [expr {$cx + $w}] $ly2]]]
-            buttile::grid::rect [dict get $label layer] {*}[lrange [lindex $reach 0] 1 end]
+            set w [expr {max(0.15, min(0.5, $lx2 - $lx1, $ly2 - $ly1) / 2.0)}]
+            set mid [expr {[dict get $tile width] / 2.0}]
+            set sides [lsort -real -index 0 [list \
+                [list [expr {$ix2 - $lx2}] $lx1 [expr {$cy - $w}] [expr {$ix2 + $mid + $w}] [expr {$cy + $w}] [expr {$ix2 + $mid}] $cy] \
+                [list [expr {$lx1 - $ix1}] [expr {$ix1 - $mid - $w}] [expr {$cy - $w}] $lx2 [expr {$cy + $w}] [expr {$ix1 - $mid}] $cy] \
+                [list [expr {$iy2 - $ly2}] [expr {$cx - $w}] $ly1 [expr {$cx + $w}] [expr {$iy2 + $mid + $w}] $cx [expr {$iy2 + $mid}]] \
+                [list [expr {$ly1 - $iy1}] [expr {$cx - $w}] [expr {$iy1 - $mid - $w}] [expr {$cx + $w}] $ly2 $cx [expr {$iy1 - $mid}]]]]
+            set bar {}
+            foreach side $sides {
+                lassign $side - bx1 by1 bx2 by2
+                set clear 1
+                dict for {other box} $labels {
+                    if {$other eq $net || [dict get $box layer] ne $layer} continue
+                    lassign [dict get $box box] ox1 oy1 ox2 oy2
+                    if {$ox1 < $bx2 && $bx1 < $ox2 && $oy1 < $by2 && $by1 < $oy2} {
+                        set clear 0
+                    }
+                }
+                if {$clear} {
+                    set bar $side
+                    break
+                }
+            }
+            if {$bar eq {}} {
+                buttile::fail ring "every straight path from port $net of $cell to the ring crosses another port"
+            }
+            lassign $bar - bx1 by1 bx2 by2 vx vy
+            buttile::grid::rect $layer $bx1 $by1 $bx2 $by2
+            if {$layer eq "metal2"} {
+                buttile::grid::via $vx $vy
+            }
         } else {
             # Label the ring itself where its net is new
             set size [dict get $tile width]

@@ -85,7 +85,7 @@ The string places its 2N half units in one row. Segment k is the half unit at po
 
 The MIM array places each capacitor's units point-symmetrically about the array's centre. The slot pairs that face each other through the centre are dealt out in turn, so two capacitors of equal size fall into a checkerboard. A capacitor with an odd count takes the centre slot, which exists only when the rows and columns are both odd. All bottom plates form one metal3 sheet. With more than one capacitor, or with dummies, every row has a channel below it where each unit's top plate drops on metal4 to its capacitor's metal5 track, and the tracks meet on a metal4 strap at the right that carries the port label. A lone capacitor with no dummies, such as the regulator's output capacitor, is instead covered by one metal4 sheet and has no channels.
 
-The ring places a closed loop of square tap tiles around a cell that the tiler has already built. The inside of the loop is rounded up to whole tiles, so the clearance is between -space and -space plus one tile. The ports of the inner cell are labelled again in the ring cell. Where the ring's net is a port of the inner cell, a bar on that port's layer joins the port's label to the nearest side of the ring, so you must leave that path free of other metal on the same layer. The tiler's own cells always have it, because the body strap is the rightmost.
+The ring places a closed loop of square tap tiles around a cell that the tiler has already built. The inside of the loop is rounded up to whole tiles, so the clearance is between -space and -space plus one tile. The ports of the inner cell are labelled again in the ring cell. Where the ring's net is a port of the inner cell, a bar on that port's layer (metal1, or metal2 with a via down onto the ring) joins the port's label to the nearest side of the ring whose path crosses no other port label. Only the port labels are checked, so you must keep that path free of other metal on the same layer. In the tiler's own cells the straps stand to the right of the units, so a bar from a strap never meets a unit.
 
 The leaf cells and their sizing are described in leaf/README.md, and the benches in benches/README.md.
 
