@@ -71,7 +71,7 @@ The string layouts place test_resistor units at a 0.7 um pitch with a dummy at e
 
 ## Hand-drawn ring
 
-hand/ring_hand.mag was written by hand, in lambda units of 0.01 um with no magscale line, so a tile of 1 um spans 100 units. It holds 14 uses of test_ring around a field of 3 by 2 tiles, and most of them are turned or mirrored. Each transform puts the tile's square on the spot that the table gives.
+hand/ring_hand.mag is hand-written .mag text rather than output of make_cases.tcl, in lambda units of 0.01 um with no magscale line, so a tile of 1 um spans 100 units. It holds 14 uses of test_ring around a field of 3 by 2 tiles, and most of them are turned or mirrored. Each transform puts the tile's square on the spot that the table gives.
 
 | uses | transform | square covered, in units |
 |---|---|---|
