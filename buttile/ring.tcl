@@ -12,6 +12,9 @@ proc buttile::ring::draw {tile x1 y1 x2 y2 space} {
         error "buttile::ring: ring tile [dict get $tile name] is not square"
     }
 
+    # Snap the space up to the 0.005 um grid, so that every tile lands on it
+    set space [expr {ceil($space * 200 - 1e-6) / 200.0}]
+
     # Round the inside up to whole tiles around the box and its space
     set ix1 [expr {$x1 - $space}]
     set iy1 [expr {$y1 - $space}]
@@ -43,18 +46,52 @@ proc buttile::ring::draw {tile x1 y1 x2 y2 space} {
     return [dict create outer $outer inner [list $ix1 $iy1 $ix2 $iy2] tiles [llength $spots]]
 }
 
-# Cover an n-tap ring with well beyond both its edges
-proc buttile::ring::well {tile ring} {
+# Cover an n-tap ring with well beyond both its edges, or over all it holds
+#   A ring around a cell with a well of its own fills its inside, because two
+#   wells that close would break the 1.27 um well spacing.
+proc buttile::ring::well {tile ring fill} {
     variable wellmargin
     if {[dict get $tile well] eq "none"} return
     lassign [dict get $ring outer] ox1 oy1 ox2 oy2
     lassign [dict get $ring inner] ix1 iy1 ix2 iy2
     set m $wellmargin
     set layer [dict get $tile well]
+    if {$fill} {
+        buttile::grid::rect $layer [expr {$ox1 - $m}] [expr {$oy1 - $m}] [expr {$ox2 + $m}] [expr {$oy2 + $m}]
+        return
+    }
     buttile::grid::rect $layer [expr {$ox1 - $m}] [expr {$oy1 - $m}] [expr {$ox2 + $m}] [expr {$iy1 + $m}]
     buttile::grid::rect $layer [expr {$ox1 - $m}] [expr {$iy2 - $m}] [expr {$ox2 + $m}] [expr {$oy2 + $m}]
     buttile::grid::rect $layer [expr {$ox1 - $m}] [expr {$oy1 - $m}] [expr {$ix1 + $m}] [expr {$oy2 + $m}]
     buttile::grid::rect $layer [expr {$ix2 - $m}] [expr {$oy1 - $m}] [expr {$ox2 + $m}] [expr {$oy2 + $m}]
+}
+
+# Find what a built cell holds below it: {substrate 0|1 well 0|1}, from its .mag and every subcell's
+proc buttile::ring::inside {path {seen {}}} {
+    set result [dict create substrate 0 well 0]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[regexp {\n<< (psubdiff|psubdiffcont) >>\n} $text]} {
+        dict set result substrate 1
+    }
+    if {[regexp {\n<< nwell >>\n} $text]} {
+        dict set result well 1
+    }
+    foreach {- cell} [regexp -all -inline -line {^use (\S+) } $text] {
+        if {$cell in $seen} continue
+        lappend seen $cell
+        foreach folder [list [file dirname $path] $buttile::leafdir] {
+            set child [file join $folder $cell.mag]
+            if {[file readable $child]} {
+                dict for {key value} [inside $child $seen] {
+                    if {$value} { dict set result $key 1 }
+                }
+                break
+            }
+        }
+    }
+    return $result
 }
 
 # Read the port labels of a built cell: {NET {layer LAYER box {X1 Y1 X2 Y2} index N}}
@@ -135,6 +172,17 @@ proc buttile::ring {args} {
         lappend ports $net
     }
 
+    # Refuse a ring that would tie a new net to the cell's substrate or well
+    set inside [ring::inside $layout]
+    if {$net ni $innerports} {
+        if {[dict get $tile well] eq "none" && [dict get $inside substrate]} {
+            buttile::fail ring "$cell taps the substrate itself, so a substrate ring on the new net $net would short it to the substrate net of $cell (give -net that port)"
+        }
+        if {[dict get $tile well] ne "none" && [dict get $inside well]} {
+            buttile::fail ring "$cell holds a well, which the ring's well must join, so the ring cannot carry the new net $net (give -net the port of that well)"
+        }
+    }
+
     set here [buttile::grid::start $name $outdir]
     try {
         getcell $cell child 0 0 parent 0 0
@@ -143,7 +191,7 @@ proc buttile::ring {args} {
         lassign [lmap v [box values] {expr {$v * 0.005}}] x1 y1 x2 y2
         select clear
         set ring [ring::draw $tile $x1 $y1 $x2 $y2 $space]
-        ring::well $tile $ring
+        ring::well $tile $ring [dict get $inside well]
 
         # Bring the inner ports up to this cell's labels
         set index 0

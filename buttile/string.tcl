@@ -32,8 +32,9 @@ proc buttile::string {args} {
     for {set k 0} {$k <= $segments} {incr k} {
         lappend ports t$k
     }
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $body] || $body in $ports} {
-        buttile::fail string "body net '$body' must be a plain name other than a tap"
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $body] || $body in $ports
+            || ([regexp {^mid(0|[1-9][0-9]*)$} $body -> k] && $k < $segments)} {
+        buttile::fail string "body net '$body' must be a plain name other than a tap or a segment's middle (mid0 to mid[expr {$segments - 1}])"
     }
     lappend ports $body
     set outdir [buttile::outdir string $outdir]

@@ -83,9 +83,9 @@ The pair places its two devices as ABBA in one row and BAAB in the next. The mir
 
 The string places its 2N half units in one row. Segment k is the half unit at position k and the one at position 2N-1-k, joined in series through a net of its own, so the centroid of every segment is the centre of the row and a linear gradient of sheet resistance changes every segment by the same amount. A dummy half unit with both ends on the body sits at each end of the row. The lower ends drop to tracks in the channel below the row, which carry the taps, and the upper ends rise to tracks above it, which join the two halves of each segment. Each track is metal2 with metal3 on top, joined at every pin, because the track resistance adds to the segments unevenly. Every tap is labelled on its track, and a substrate ring of ptap_ring tiles surrounds the whole string.
 
-The MIM array places each capacitor's units point-symmetrically about the array's centre. The slot pairs that face each other through the centre are dealt out in turn, so two capacitors of equal size fall into a checkerboard. A capacitor with an odd count takes the centre slot, which exists only when the rows and columns are both odd. All bottom plates form one metal3 sheet. With more than one capacitor, or with dummies, every row has a channel below it where each unit's top plate drops on metal4 to its capacitor's metal5 track, and the tracks meet on a metal4 strap at the right that carries the port label. A lone capacitor with no dummies, such as the regulator's output capacitor, is instead covered by one metal4 sheet and has no channels.
+The MIM array places each capacitor's units point-symmetrically about the array's centre. The slot pairs that face each other through the centre are dealt out in turn, so two capacitors of equal size fall into a checkerboard. A capacitor with an odd count takes the centre slot, which exists only when the rows and columns are both odd. All bottom plates form one metal3 sheet. With more than one capacitor, or with dummies, every row has a channel below it where each unit's top plate drops on metal4 to its capacitor's metal5 track, and the tracks meet on a metal4 strap at the right that carries the port label. The order of the tracks turns by one place from row to row, so every capacitor gets the same stub lengths when the rows, dummy rows included, are a multiple of the capacitor count. A lone capacitor with no dummies, such as the regulator's output capacitor, is instead covered by one metal4 sheet and has no channels.
 
-The ring places a closed loop of square tap tiles around a cell that the tiler has already built. The inside of the loop is rounded up to whole tiles, so the clearance is between -space and -space plus one tile. The ports of the inner cell are labelled again in the ring cell. Where the ring's net is a port of the inner cell, a bar on that port's layer (metal1, or metal2 with a via down onto the ring) joins the port's label to the nearest side of the ring whose path crosses no other port label. Only the port labels are checked, so you must keep that path free of other metal on the same layer. In the tiler's own cells the straps stand to the right of the units, so a bar from a strap never meets a unit.
+The ring places a closed loop of square tap tiles around a cell that the tiler has already built. The inside of the loop is rounded up to whole tiles, and -space is first rounded up to the 0.005 um grid, so the clearance is between -space and -space plus one tile. A substrate ring around a cell that taps the substrate itself must carry a port of that cell (its substrate net), because the two would otherwise short through the substrate. A well ring around a cell that holds a well fills its whole inside with well, because two separate wells that close would break the 1.27 um well spacing, so it too must carry a port of the cell, the one of that well. The ports of the inner cell are labelled again in the ring cell. Where the ring's net is a port of the inner cell, a bar on that port's layer (metal1, or metal2 with a via down onto the ring) joins the port's label to the nearest side of the ring whose path crosses no other port label. Only the port labels are checked, so you must keep that path free of other metal on the same layer. In the tiler's own cells the straps stand to the right of the units, so a bar from a strap never meets a unit.
 
 The leaf cells and their sizing are described in leaf/README.md, and the benches in benches/README.md.
 
