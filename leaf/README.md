@@ -38,4 +38,4 @@ Magic's extraction counts the metal4 top plate over the metal3 sheet as wiring c
 
 ## Ring tiles
 
-A ring tile is a 1 um square of tap diffusion with one contact, covered by li and metal1 to every edge, so that abutted tiles form one continuous loop of diffusion, li and metal1. The n-well of ntap_ring reaches only the tile's edges, and the ring procedure paints the well 0.2 um beyond both sides of the loop.
+A ring tile is a 1 um square of tap diffusion with one contact, covered by li and metal1 to every edge, so that abutted tiles form one continuous loop of diffusion, li and metal1. The n-well of ntap_ring reaches only the tile's edges. The ring procedure paints the well 0.2 um beyond both sides of the loop, or over the whole inside when the cell within holds a well of its own.
