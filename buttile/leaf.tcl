@@ -26,21 +26,15 @@ proc buttile::leaf::read {proc name} {
         buttile::fail $proc "leaf cell '$name' is not a complete .mag file"
     }
 
-    # Scale to um
-    set scale 0.01
-    if {[regexp {\nmagscale (\d+) (\d+)\n} $text -> numerator denominator]} {
-        set scale [expr {0.01 * $numerator / $denominator}]
-    }
-
     set info [dict create name $name pins {}]
     foreach line [split $text \n] {
         if {[regexp {^string buttile_(\w+) (.*)$} $line -> key value]} {
             dict set info $key $value
-        } elseif {[regexp {^[fr]label (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> layer x1 y1 x2 y2 label]} {
-            dict set info pins $label [dict create layer $layer \
-                x1 [expr {$x1 * $scale}] y1 [expr {$y1 * $scale}] \
-                x2 [expr {$x2 * $scale}] y2 [expr {$y2 * $scale}]]
         }
+    }
+    foreach label [labels $text] {
+        lassign $label layer x1 y1 x2 y2 pin
+        dict set info pins $pin [dict create layer $layer x1 $x1 y1 $y1 x2 $x2 y2 $y2]
     }
 
     # Check the leaf's own data
@@ -96,6 +90,23 @@ proc buttile::leaf::read {proc name} {
     }
     dict set cache $name $info
     return $info
+}
+
+# Read the labels of .mag text: a list of {LAYER X1 Y1 X2 Y2 NAME PORT} in um, PORT empty for a plain label
+proc buttile::leaf::labels {text} {
+    set scale 0.01
+    if {[regexp {\nmagscale (\d+) (\d+)\n} $text -> numerator denominator]} {
+        set scale [expr {0.01 * $numerator / $denominator}]
+    }
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^[fr]label (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> layer x1 y1 x2 y2 name]} {
+            lappend result [list $layer {*}[lmap v [list $x1 $y1 $x2 $y2] {expr {$v * $scale}}] $name ""]
+        } elseif {[regexp {^port (\d+) } $line -> index] && [llength $result]} {
+            lset result end end $index
+        }
+    }
+    return $result
 }
 
 # Read a unit leaf with its dummy and tap

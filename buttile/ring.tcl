@@ -94,28 +94,16 @@ proc buttile::ring::inside {path {seen {}}} {
     return $result
 }
 
-# Read the port labels of a built cell: {NET {layer LAYER box {X1 Y1 X2 Y2} index N}}
-proc buttile::ring::labels {proc path} {
+# Read the port labels of a built cell: {NET {layer LAYER box {X1 Y1 X2 Y2}}}
+proc buttile::ring::labels {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
-    set scale 0.01
-    if {[regexp {\nmagscale (\d+) (\d+)\n} $text -> numerator denominator]} {
-        set scale [expr {0.01 * $numerator / $denominator}]
-    }
     set result [dict create]
-    set last ""
-    foreach line [split $text \n] {
-        if {[regexp {^[fr]label (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> layer x1 y1 x2 y2 net]} {
-            set last $net
-            dict set result $net [dict create layer $layer box [lmap v [list $x1 $y1 $x2 $y2] {expr {$v * $scale}}]]
-        } elseif {[regexp {^port (\d+) } $line -> index] && $last ne ""} {
-            dict set result $last index $index
-        }
-    }
-    dict for {net label} $result {
-        if {![dict exists $label index]} {
-            dict unset result $net
+    foreach label [buttile::leaf::labels $text] {
+        lassign $label layer x1 y1 x2 y2 net index
+        if {$index ne ""} {
+            dict set result $net [dict create layer $layer box [list $x1 $y1 $x2 $y2]]
         }
     }
     return $result
@@ -161,7 +149,7 @@ proc buttile::ring {args} {
         buttile::fail ring "$netlist holds no subcircuit $cell"
     }
     set innerports [regexp -all -inline {\S+} $innerports]
-    set labels [ring::labels ring $layout]
+    set labels [ring::labels $layout]
     foreach port $innerports {
         if {![dict exists $labels $port]} {
             buttile::fail ring "port $port of $cell has no label in $layout"
@@ -172,9 +160,14 @@ proc buttile::ring {args} {
         lappend ports $net
     }
 
-    # Refuse a ring that would tie a new net to the cell's substrate or well
+    # Refuse a ring that would tie a new net to the cell's substrate or well, or join a port it cannot reach
     set inside [ring::inside $layout]
-    if {$net ni $innerports} {
+    if {$net in $innerports} {
+        set layer [dict get $labels $net layer]
+        if {$layer ni {metal1 metal2}} {
+            buttile::fail ring "port $net of $cell is labelled on $layer, and the ring joins a port on metal1 or metal2 only"
+        }
+    } else {
         if {[dict get $tile well] eq "none" && [dict get $inside substrate]} {
             buttile::fail ring "$cell taps the substrate itself, so a substrate ring on the new net $net would short it to the substrate net of $cell (give -net that port)"
         }
@@ -205,9 +198,6 @@ proc buttile::ring {args} {
         if {$net in $innerports} {
             set label [dict get $labels $net]
             set layer [dict get $label layer]
-            if {$layer ni {metal1 metal2}} {
-                buttile::fail ring "port $net of $cell is labelled on $layer, and the ring joins a port on metal1 or metal2 only"
-            }
             lassign [dict get $label box] lx1 ly1 lx2 ly2
             set cx [expr {($lx1 + $lx2) / 2.0}]
             set cy [expr {($ly1 + $ly2) / 2.0}]

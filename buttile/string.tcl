@@ -106,7 +106,6 @@ proc buttile::string::build {name unit tile slots body ports outdir} {
         set size [dict get $tile width]
 
         # Drop every pin to its track and run each track along its pins
-        set index 0
         foreach channel {below above} pin {R0 R1} {
             set box [dict get $unit pins $pin]
             set k 0
@@ -129,7 +128,7 @@ proc buttile::string::build {name unit tile slots body ports outdir} {
                     via2 $x $y
                 }
 
-                # Carry the body's tracks onto the ring at both sides
+                # Span the pins, at least 1 um for metal3's least area, and carry the body onto the ring
                 set x1 [expr {[tcl::mathfunc::min {*}$centres] - $buttile::grid::pad / 2.0}]
                 set x2 [expr {[tcl::mathfunc::max {*}$centres] + $buttile::grid::pad / 2.0}]
                 if {$x2 - $x1 < 1.0} {
