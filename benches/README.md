@@ -83,10 +83,10 @@ On the extracted layout, `signoff run signoff/tiles.toml` gave 0.0441 LSB at tt,
 
 `mim.sp` drives both top plates of `gallery_mim` from equal AC sources at 0.6 V DC with the bottom plate at ground, so no current flows between the two capacitors, and takes each capacitance from its source's current at 100 kHz. It prints `ca_pf` and the magnitude of ca/cb − 1 as `ratio_error_pct`, rounded to 1e-4 %. The own row mim_ratio of `signoff/tiles.toml` holds the error to 0.015 %. That bar is the random ratio sigma of two capacitors of two units each under the kit's MIM mismatch term (0.0047/sqrt(W L) for one 900 um2 unit, 0.016 % for the ratio), so the systematic error of the wiring must stay below the random one.
 
-The schematic netlist gives 3.6361 pF for each capacitor, twice the 1.818 pF of one unit from a single AC run of the device, and a ratio error of 0. The first extracted layout gave 0.0759 %, because both capacitors' tracks kept one order in every channel, so b's stubs were always one track longer. The tiler now turns the track order by one place from row to row, and the extracted layout gives 0.0043 % (`signoff sim signoff/tiles.toml mim`, tt).
+On the schematic netlist (`signoff sim signoff/tiles.toml mim --corner tt --schematic`) each capacitor is 3.6361 pF, twice the 1.818 pF of one unit from a single AC run of the device, and the ratio error is 0. The first extracted layout gave 0.0759 % in the same command without `--schematic`, because both capacitors' tracks kept one order in every channel, so b's stubs were always one track longer. The tiler now turns the track order by one place from row to row, and the extracted layout gives 0.0043 % (`signoff sim signoff/tiles.toml mim`, tt).
 
 ## Output capacitor
 
-`cout.sp` biases the top plate of `gallery_cout` at 1.2 V, the regulator's output, and prints its capacitance at 100 kHz as `cap_pf`. The own row cout_capacitance holds it to at least 100 pF. The schematic gives 101.81 pF, which is 56 times the 1.818 pF of one unit. The extracted layout gives 106.32 pF at tt. The difference is the 4,476 fF between the metal4 and metal3 sheets that the extraction adds beside the devices (leaf/README.md), which a hand sum of 101.81 and 4.48 pF reproduces to 0.03 pF.
+`cout.sp` biases the top plate of `gallery_cout` at 1.2 V, the regulator's output, and prints its capacitance at 100 kHz as `cap_pf`. The own row cout_capacitance holds it to at least 100 pF. `signoff sim signoff/tiles.toml cout --corner tt --schematic` gives 101.81 pF, which is 56 times the 1.818 pF of one unit, and the same command on the extracted layout gives 106.32 pF. The difference is the 4,476 fF between the metal4 and metal3 sheets that the extraction adds beside the devices (leaf/README.md), which a hand sum of 101.81 and 4.48 pF reproduces to 0.03 pF.
 
 `tests/benches.tcl` runs all three decks on stand-in cells of plain resistors and capacitors (tests/cases/benches, written by its make_cases.tcl). The MIM stand-ins have either capacitor 1 % high (the deck gives 1 % and 0.9901 %) and one just past the row (0.016 %), and the output capacitor stand-ins are 100 pF and 99.9 pF. A stand-in whose subcircuit has the wrong name makes every deck print no figure.
