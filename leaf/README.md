@@ -28,7 +28,7 @@ The gate contact is placed 0.25 um above the diffusion, because the pfet's poly 
 
 The string's half unit is one res_xhigh_po of the kit's 2.85 um width, with a body of 2.01 um between two heads of 2.16 um. Magic extracts it as `sky130_fd_pr__res_xhigh_po_2p85` with l 2.17 (the body plus 0.16 um) and writes no w for that model, so the leaf gives w 2.85 for the tiler's netlist. One ngspice operating point on libs.tech/combined at tt and 27 degC gave 1600.4 ohm at 1 uA.
 
-The width was chosen for matching at a row length that still fits the divider. The figures below are worked from the formulas of the kit's res_xhigh_po model (its mismatch term and its head resistance of 188.2/(W + 1.41) ohm at each end), not simulated. At 2.85 um the model's mismatch term of 4.64e-2/sqrt(W L) gives each half unit a sigma of about 1.9 %, and the heads carry 5.6 % of the resistance. At 1.41 um the sigma doubles to 3.8 % and the heads carry 8.5 %, and narrower widths add the model's current-crowding term. At 5.73 um the sigma halves again, but the row of 66 units grows from 202 um to 392 um. The pitch of 3.06 um is the 0.21 um poly.2 spacing between abutted bodies, and both metal1 pins keep 0.3 um from the side edges. The tap diffusion of a ring must stay 0.48 um from the resistor (poly.9), which the string's ring clears with room to spare.
+The width was chosen for matching at a row length that still fits the divider. The figures below are worked from the formulas of the kit's res_xhigh_po model (its mismatch term and its head resistance of 188.2/(Weff + 1.41) ohm at each end, with Weff = W - 0.056 um), not simulated. At 2.85 um the model's mismatch term of 4.64e-2/sqrt(W L) gives each half unit a sigma of about 1.9 %, and the heads carry 5.6 % of the resistance. At 1.41 um the sigma doubles to 3.8 % and the heads carry 8.5 %, and narrower widths add the model's current-crowding term. At 5.73 um the sigma halves again, but the row of 66 units grows from 202 um to 392 um. The pitch of 3.06 um is the 0.21 um poly.2 spacing between abutted bodies, and both metal1 pins keep 0.3 um from the side edges. The tap diffusion of a ring must stay 0.48 um from the resistor (poly.9), which the string's ring clears with room to spare.
 
 ## MIM unit
 
