@@ -1,0 +1,44 @@
+Reference device operating point
+
+vsupply vin 0 dc {vdd}
+xdut vin 0 vref nbias vref
+
+.control
+set num_threads=1
+op
+
+* smallest VDS over VDSAT of the devices meant to be saturated
+* The model gives both in magnitude for the pfet too.
+let margin = 10
+set worst = none
+foreach device xbeta_in xbeta_out1 xbeta_out2 xbeta_out3 xbeta_out4 xbeta_out5 xbeta_out6 xbeta_out7 xbeta_out8 xbeta_casc1 xbeta_casc2 xbeta_casc3 xbeta_casc4 xbeta_casc5 xbeta_casc6 xbeta_casc7 xbeta_casc8 xbeta_pcsink xvgs_sense xvgs_follow xvgs_pcsink xref xbias
+  let vds = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vdsat = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  if vds - vdsat < margin
+    let margin = vds - vdsat
+    set worst = $device
+  end
+end
+foreach device xbeta_pin xbeta_pcin xbeta_pout xbeta_pcout xbeta_ncsrc xbeta_ncsrcc xvgs_pin xvgs_pcin xvgs_pout xvgs_pcout xsum_beta1 xsum_betac1 xsum_beta2 xsum_betac2 xsum_beta3 xsum_betac3 xsum_beta4 xsum_betac4 xsum_vgs xsum_vgsc xbias_p xbias_pc
+  let vds = @m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]
+  let vdsat = @m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  if vds - vdsat < margin
+    let margin = vds - vdsat
+    set worst = $device
+  end
+end
+let saturation_margin_mv = 1000*margin
+echo "saturation_margin_mv = $&saturation_margin_mv"
+echo "least margin in $worst"
+
+* larger of the two start-up pull-up currents
+let beta_start = @m.xdut.xbeta_up4.msky130_fd_pr__pfet_01v8_lvt[id]
+let vgs_start = @m.xdut.xvgs_up4.msky130_fd_pr__pfet_01v8_lvt[id]
+let startup_ua = 1e6*abs(beta_start)
+if abs(vgs_start) > abs(beta_start)
+  let startup_ua = 1e6*abs(vgs_start)
+end
+echo "startup_ua = $&startup_ua"
+.endc
+
+.end

@@ -1,0 +1,102 @@
+* vref: threshold-voltage reference with bias output
+.subckt vref vin gnd vref nbias
+
+* beta multiplier, input diode and 1:8 degenerated pair
+xbeta_in beta_n beta_n gnd gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xbeta_out1 beta_mid beta_n beta_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xbeta_out2 beta_mid beta_n beta_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xbeta_out3 beta_mid beta_n beta_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xbeta_out4 beta_mid beta_n beta_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xbeta_out5 beta_mid beta_n beta_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xbeta_out6 beta_mid beta_n beta_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xbeta_out7 beta_mid beta_n beta_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xbeta_out8 beta_mid beta_n beta_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xbeta_casc1 beta_p beta_nc beta_mid gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xbeta_casc2 beta_p beta_nc beta_mid gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xbeta_casc3 beta_p beta_nc beta_mid gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xbeta_casc4 beta_p beta_nc beta_mid gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xbeta_casc5 beta_p beta_nc beta_mid gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xbeta_casc6 beta_p beta_nc beta_mid gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xbeta_casc7 beta_p beta_nc beta_mid gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xbeta_casc8 beta_p beta_nc beta_mid gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xbeta_r1 beta_res gnd gnd sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=56
+xbeta_r2 beta_res gnd gnd sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=56
+xbeta_r3 beta_res gnd gnd sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=56
+xbeta_r4 beta_res gnd gnd sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=56
+
+* beta multiplier pmos mirror, low-voltage cascoded
+xbeta_pin beta_s1 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+xbeta_pcin beta_p beta_pc beta_s1 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
+xbeta_pout beta_s2 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+xbeta_pcout beta_n beta_pc beta_s2 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
+
+* beta multiplier cascode bias, quarter current
+xbeta_pcdiode beta_pc beta_pc vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6
+xbeta_pcsink beta_pc beta_n gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1
+xbeta_ncsrc beta_s3 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=2
+xbeta_ncsrcc beta_nc beta_pc beta_s3 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xbeta_ncdiode beta_nc beta_nc gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8
+
+* gate-source voltage source: current is vgs_res over the resistor
+xvgs_sense vgs_drain vgs_res gnd gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+xvgs_follow vgs_p vgs_drain vgs_res gnd sky130_fd_pr__nfet_01v8_lvt w=10 l=1
+xvgs_r1 vgs_res gnd gnd sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=180
+xvgs_r2 vgs_res gnd gnd sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=180
+
+* gate-source voltage source pmos mirror, low-voltage cascoded
+xvgs_pin vgs_s1 vgs_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+xvgs_pcin vgs_p vgs_pc vgs_s1 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
+xvgs_pout vgs_s2 vgs_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+xvgs_pcout vgs_drain vgs_pc vgs_s2 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
+
+* gate-source voltage source cascode bias, quarter current
+xvgs_pcdiode vgs_pc vgs_pc vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6
+xvgs_pcsink vgs_pc vgs_res gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+
+* reference diode, fed four beta units and one gate-source unit
+xsum_beta1 sum_s1 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+xsum_betac1 vref beta_pc sum_s1 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
+xsum_beta2 sum_s2 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+xsum_betac2 vref beta_pc sum_s2 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
+xsum_beta3 sum_s3 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+xsum_betac3 vref beta_pc sum_s3 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
+xsum_beta4 sum_s4 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+xsum_betac4 vref beta_pc sum_s4 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
+xsum_vgs sum_s5 vgs_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+xsum_vgsc vref vgs_pc sum_s5 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
+xref vref vref gnd gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=4
+
+* bias output diode, one gate-source unit
+xbias_p bias_s vgs_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+xbias_pc nbias vgs_pc bias_s vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
+xbias nbias nbias gnd gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+
+* beta multiplier start-up
+* The pull-up is four long devices in series because one device of the longest
+* modelled length still draws about 2 uA with its gate at ground.
+xbeta_up1 vin gnd beta_u1 vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+xbeta_up2 beta_u1 gnd beta_u2 vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+xbeta_up3 beta_u2 gnd beta_u3 vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+xbeta_up4 beta_u3 gnd beta_start vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+xbeta_detect beta_start beta_n gnd gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=1
+xbeta_kick beta_p beta_start beta_n gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+xbeta_kickc beta_pc beta_start gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+
+* resistor clamps
+* The xhigh_po model turns negative past a few hundred volts across its body,
+* and ngspice's Newton steps reached that and settled on false points at
+* single sweep points. Each resistor is therefore made of long units in
+* parallel, and a dummy pfet's drain junction holds each resistor node within
+* a diode drop of vin. A node between two units in series would have neither.
+xbeta_clamp beta_res vin beta_res vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+xvgs_clamp vgs_res vin vgs_res vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+
+* gate-source voltage source start-up
+xvgs_up1 vin gnd vgs_u1 vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+xvgs_up2 vgs_u1 gnd vgs_u2 vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+xvgs_up3 vgs_u2 gnd vgs_u3 vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+xvgs_up4 vgs_u3 gnd vgs_start vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+xvgs_detect vgs_start vgs_res gnd gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=1
+xvgs_kick vgs_p vgs_start vgs_res gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+xvgs_kickc vgs_pc vgs_start gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+.ends vref
