@@ -21,22 +21,22 @@ Findings on the plan
      - A plain pfet_01v8_lvt mirror into the reference diode moves vref by 49 mV/V. The loop does not reject ripple on its own input, and VOUT moves by 107 mV/V. That gives 19 dB of PSRR at 1 kHz against 40 dB, and a 27 mV shift from VIN 1.8 to 1.55 V against the 1 % row.
      - high
      - Every PMOS branch of the reference is cascoded, and vref may move by at most 1.4 mV/V from 1.55 to 1.95 V and at 1 kHz. The vref bench prints this sensitivity and the hand equations include the vref path. An RC filter is not used, because it cannot reach below 1 kHz in the area.
-     - ``supply:cell:vref``, ``supply:spec:psrr_1k``, ``supply:spec:vin_low_output``, ``buttile:handcalc``
+     - ``benches/vref.sp`` prints both sensitivities, and the own rows vref_line_dc and vref_line_1k of ``signoff/supply.toml`` hold them at 1.4 mV/V. On the schematic ``signoff run signoff/supply.toml`` gives at most 0.881 mV/V (DC) and 0.837 mV/V (1 kHz), both at ss, and the 30 mismatch samples at tt at most 1.18 and 1.11 mV/V (the Results of the reference section of the user guide). At VIN 1.55 V and -20 degC in ss the 1 kHz figure is 1.28 mV/V. Every pfet branch of ``netlist/vref.spice`` is a low-voltage cascode. The rows stand in ``signoff/pending`` as ``supply:spec:vref_line_dc`` and ``supply:spec:vref_line_1k`` until the layout is drawn. The regulator's share is still open in ``buttile:cell:vref``, ``supply:spec:psrr_1k``, ``supply:spec:vin_low_output`` and ``buttile:handcalc``.
    * - 2
      - Compensating at the gate node needs about 290 pF for a 300 Hz dominant pole, because the node is about 1.85 Mohm. A 10 pF capacitor instead crosses over at 2.2 MHz, next to the output pole at 50 uA, for about 17 degrees of phase margin, and the large capacitor slews the gate at only 2.5 to 7 mV/us.
      - high
      - The second stage is Miller-compensated with a few pF and a nulling resistor. The crossover stays near 300 kHz and below half the output pole at every load, bleeder alone included. The gate must slew at 0.2 V/us or more, the 1 kHz loop-gain target is 49.5 dB, and the loop bench prints the no-load margin as its own figure.
-     - ``supply:cell:erramp``, ``supply:spec:phase_margin``, ``supply:spec:psrr_1k``, ``supply:fault:mim_quarter``
+     - ``buttile:cell:erramp``, ``supply:spec:phase_margin``, ``supply:spec:psrr_1k``, ``buttile:fault:mim_quarter``
    * - 3
      - With taps 16 and 17 shorted, codes 16 and 17 give the same output and the range shrinks by 0.6 %. Every case still trims to within half a step. The trimmed_output row cannot catch the fault, and the binary search and the exhaustive sweep can choose different codes of the tied pair.
      - high
      - Two planted faults. Adjacent taps shorted must fail LVS, and its trimmed_output entry is run and listed as a miss if it is not caught. A tap shorted to gnd must fail both LVS and trimmed_output. Both searches use one tie rule, in which the lower code wins where two outputs lie within 0.1 mV.
-     - ``supply:fault:adjacent_taps_lvs``, ``supply:fault:adjacent_taps_trim``, ``supply:fault:tap_to_gnd_lvs``, ``supply:fault:tap_to_gnd_trim``, ``buttile:calibration``. The tie rule is also checked in ``studies/trim_range``.
+     - ``buttile:fault:adjacent_taps_lvs``, ``buttile:fault:adjacent_taps_trim``, ``buttile:fault:tap_to_gnd_lvs``, ``buttile:fault:tap_to_gnd_trim``, ``buttile:calibration``. The tie rule is also checked in ``studies/trim_range``.
    * - 4
      - Probes on libs.tech/ngspice give a native gate of 1.442 V (sf) to 1.615 V (fs) at 200 um and 5 mA, about 0.2 V above libs.tech/combined, the model set that signoff simulates. The plan did not name its model set, and its 60 mV figure for the quarter-width fault was wrong on either set.
      - medium
      - The plan names libs.tech/combined and tabulates the native at 600 and 150 um, at 27 and -20 degC and with the p-well at gnd. At 600 um the gate needs at most 1.283 V (fs, -20 degC). The corner-crossing run repeats the dropout bench once on libs.tech/ngspice and records the difference.
-     - ``studies/passdev_headroom`` reproduces every figure of that table on libs.tech/combined. ``supply:cell:passdev``, ``supply:spec:vin_low_output``, ``supply:spec:vin_low_output_well_ground``, ``buttile:crossings``
+     - ``studies/passdev_headroom`` reproduces every figure of that table on libs.tech/combined. ``buttile:cell:passdev``, ``supply:spec:vin_low_output``, ``supply:spec:vin_low_output_well_ground``, ``buttile:crossings``
    * - 5
      - In a 32-tap string of one unit per segment, each segment's centroid is its own unit. As one group a correct string fails the centroid check, and one by one the check passes trivially, even for a tiler patched to scramble the order.
      - medium
@@ -56,7 +56,7 @@ Findings on the plan
      - The 7 by 8 output array is 53,000 um2 with its keep-out, and a dummy ring makes it about 85,600 um2. A MIM Miller or gate capacitor cannot sit under the array, and the PDK bars via2 near capm.
      - low (stretch row)
      - The output capacitor has no dummy ring, since it is not a matched device. The Miller capacitor is an nfet_01v8_lvt MOS capacitor under the array or a small MIM beside it. Circuits under the array route in li, metal 1 and metal 2, and the strip beside the array is budgeted at 6,000 um2.
-     - gallery_cout in ``signoff/tiles.toml`` is the 7 by 8 array built by ``buttile::mimarray -dummies 0``. It is DRC and LVS clean, has no dummy ring and no via2, and signoff gives it 53,262 um2, which leaves 6,738 um2 of the 0.06 mm2 row beside it (README, Results). ``supply:cell:cout``, ``supply:layout`` and ``supply:spec:area`` hold the block's own figures.
+     - gallery_cout in ``signoff/tiles.toml`` is the 7 by 8 array built by ``buttile::mimarray -dummies 0``. It is DRC and LVS clean, has no dummy ring and no via2, and signoff gives it 53,262 um2, which leaves 6,738 um2 of the 0.06 mm2 row beside it (README, Results). ``buttile:cell:cout``, ``buttile:layout`` and ``supply:spec:area`` hold the block's own figures.
 
 Later cases
 -----------
@@ -74,12 +74,38 @@ These cases were raised against the plan after its review. Each was run as far a
    * - 1. A regulator that never starts can pass every binding row, because those rows are taken at an operating point that the solver or a nodeset puts in the running state. The only start-up bench uses a 1 us ramp at 27 degC and feeds a stretch row.
      - Yes, by reading the plan. No binding row is a start-up transient. It cannot be simulated, because no regulator exists yet.
      - A gating row. The transient starts from 0 V on every node with no nodesets, and VIN ramps to 1.55 V in 1 us and in 10 ms, at tt, ss, ff, sf and fs, at 27 and -20 degC, with no load and with 5 mA (a 240 ohm resistor). VOUT must stay within 12 mV, the trimmed_output band, of the running-state operating point of the same case from 1 ms to 2 ms after the ramp ends. That point is a separate DC solution with the corner's trimmed code and the reference loops held on by nodesets. The 1 ms is 20 times the 50 us start-up target and 5 times the gate-charging time of finding 6, so a slow start-up passes and a dead one cannot, and the second millisecond catches a loop that comes up and then collapses.
-     - ``supply:spec:startup_settles``
+     - ``supply:spec:startup_settles`` for the regulator. The reference has the same transient already: ``benches/vref_startup.sp`` ramps VIN to 1.55 V in 1 us and 10 ms from 0 V on every node with no nodesets, at every corner at -20 and 27 degC, and compares vref with the same deck's DC solution from 1 ms to 2 ms after the ramp. The own row vref_startup_settles holds it within 1 mV, and all 20 cases give at most 0.0005 mV on the schematic. The ``vref_no_kick`` fault of ``signoff/supply.toml`` leaves out the start-up injectors and fails that row in all 20 cases, by -17.7 to -480.5 mV, while the DC solution still finds the running state.
    * - 2. The quarter-width pass device still regulates at VIN 1.55 V, so the fault is not caught. At 150 um the gate needs 1.442 V at fs, which leaves the second stage 108 mV of pull-up.
      - Yes, as far as the device shows. At 150 um the gate needs 1.303 to 1.442 V at 27 degC, 108 to 247 mV below VIN, and tt, ff and sf stay under the 1.40 V limit. With the gate at the rail the device could still hold 1.28 to 1.37 V. Whether the second stage absorbs the fault cannot be shown until it is built.
      - The pass device stays at 600 um, because a design is not made weaker so that a fault gets caught. The suggested 300 um meets the 1.40 V limit (at most 1.346 V at fs and -20 degC) and its quarter (8 fingers) fails the row at tt, ss and fs even with an ideal pull-up. It halves the margin to that limit, though, and takes the gate to 1.403 V at fs with the p-well at gnd. The fault is run on the schematic in step 3 and listed as a miss if the row passes.
-     - ``studies/passdev_headroom``, ``supply:fault:pass_width_quarter``, ``supply:cell:passdev``
+     - ``studies/passdev_headroom``, ``buttile:fault:pass_width_quarter``, ``buttile:cell:passdev``
    * - 3. Planted errors just past the stated range of -9.3 % to +8.7 % are classed as trimmable, because the rule allows half a step beyond each end code.
      - Yes. At -9.4 % code 0 is 1.2 mV short against a half step of 3.8 mV, and at +8.8 % code 31 is 0.8 mV high against 3.2 mV. Both trim.
      - The trim range is defined once, as the reference errors that the untrimmable rule accepts, about -9.6 % to +9.0 % on the nominal string. The decision and the planted errors both come from that definition. Each planted error sits a quarter of the end step past its edge, with a twin a quarter step inside, placed from the end codes simulated at that corner.
      - ``studies/trim_range``, ``buttile:calibration``
+
+Review of the regulator work items
+----------------------------------
+
+The work items for the regulator's schematic were reviewed once before they were handed over, with only the requirements and the corrected plan at hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - An nfet_01v8_lvt MOS capacitor as the Miller capacitor gives about 2 % of its inversion capacitance at VIN 1.55 V and 5 mA, where the gate node and the first-stage output sit within 0.08 V of each other, and about 80 % at VIN 1.95 V with no load. The crossover then moves about thirtyfold.
+     - high
+     - The Miller capacitor is a cap_mim_m3_1 beside the output array, and the loop bench prints the crossover at every point of the phase_margin row.
+     - ``buttile:cell:erramp``, ``supply:spec:phase_margin``
+   * - Pending rows for cells, layouts and faults not yet built name no check of signoff/supply.toml, so signoff stops with SIGNOFF ERROR once that file exists, and refuses a row under which nothing fails.
+     - high
+     - Those rows stand under ``buttile:*`` (``buttile:cell:NAME``, ``buttile:layout``, ``buttile:fault:NAME``), and under ``supply:*`` stand only rows of the specification whose bench or layout is missing. Stretch rows fail nothing, so they stand as ``buttile:stretch:NAME`` until they are measured on the layout.
+     - ``signoff run signoff/supply.toml`` reads the new list without error and ends in SIGNOFF OPEN, with every failing item on the list and no pending row refused.
+   * - The trim search kept a bit while VOUT stayed at or below 1.2 V, which ends at an end code for any error (140 mV off at +2 %), and with taps 16 and 17 shorted the search and the sweep chose different codes of the tied pair.
+     - medium
+     - A bit is kept while VOUT stays at or above 1.2 V, and after the last bit the search compares the code with both neighbours and returns the lowest code within 0.1 mV of the best output. Tests at +2 % and -2 % and for the tied pair on both sides must agree with the sweep.
+     - ``buttile:calibration``, ``supply:spec:trimmed_output``

@@ -2,7 +2,7 @@
 
 buttile is a Magic 8.3 Tcl library that tiles hand-drawn SKY130 leaf cells into matched analog primitives. Each primitive is placed in a common-centroid pattern, framed by dummies and taps, and routed to labelled ports. The library writes the layout and the SPICE subcircuit of every cell from the same placement, so the netlist that LVS compares against is exactly what was drawn.
 
-The library is proved on the supply of a wake-up receiver: a threshold-voltage reference feeding a native-NMOS-pass regulator with a 5-bit trimmed divider and a 100 pF MIM output capacitor. This release holds the tiler core, the leaf cells and all five primitives: the common-centroid pair, the ratioed mirror, the tapped resistor string, the MIM capacitor array and the guard ring. What is not built yet stands in signoff/pending.
+The library is proved on the supply of a wake-up receiver: a threshold-voltage reference feeding a native-NMOS-pass regulator with a 5-bit trimmed divider and a 100 pF MIM output capacitor. This release holds the tiler core, the leaf cells and all five primitives: the common-centroid pair, the ratioed mirror, the tapped resistor string, the MIM capacitor array and the guard ring. The supply block has its reference so far, as a hand-written schematic (netlist/vref.spice) with its benches in signoff/supply.toml, described in doc/vref.rst. What is not built yet stands in signoff/pending.
 
 ## What you need
 
@@ -128,6 +128,10 @@ gallery_cout, the regulator's 7 by 8 output array with no dummy ring, measures 2
 ## Continuous integration
 
 `.ci/run` on a clean clone with an empty HOME builds the gallery cells, runs the own tests and runs `signoff run signoff/tiles.toml` whole. Its first green run took 20 s on an 8-core machine. The same run held to 2 cores with `taskset -c 0,1` took 49 s. With the leaf originality check added, a clean-clone run held to 2 cores took 73 s. With the centroid check, its tests and the centroid_order fault added, it again took 73 s on 2 cores. With the string, the two MIM arrays, the ring cell, their benches and the ring_segment fault added, it took 163 s on 2 cores, well inside the 60 minutes that CI allows. The DRC of the seven cells takes about a minute of that, most of it on the two MIM arrays.
+
+## The supply block
+
+signoff/supply.toml includes the locked specification of the supply and lists each cell as it is built. The reference cell vref has a schematic and no layout yet (`layout = ""`), so signoff runs its benches on the schematic and holds every row of the reference as pending until the layout exists. The regulator's own rows stand in signoff/pending until their benches exist, so `signoff run signoff/supply.toml` ends in SIGNOFF OPEN, which `make test` accepts. doc/vref.rst gives the reference's circuit, ports, devices and figures.
 
 ## Studies
 
