@@ -90,3 +90,7 @@ On the schematic netlist (`signoff sim signoff/tiles.toml mim --corner tt --sche
 `cout.sp` biases the top plate of `gallery_cout` at 1.2 V, the regulator's output, and prints its capacitance at 100 kHz as `cap_pf`. The own row cout_capacitance holds it to at least 100 pF. `signoff sim signoff/tiles.toml cout --corner tt --schematic` gives 101.81 pF, which is 56 times the 1.818 pF of one unit, and the same command on the extracted layout gives 106.32 pF. The difference is the 4,476 fF between the metal4 and metal3 sheets that the extraction adds beside the devices (leaf/README.md), which a hand sum of 101.81 and 4.48 pF reproduces to 0.03 pF.
 
 `tests/benches.tcl` runs all three decks on stand-in cells of plain resistors and capacitors (tests/cases/benches, written by its make_cases.tcl). The MIM stand-ins have either capacitor 1 % high (the deck gives 1 % and 0.9901 %) and one just past the row (0.016 %), and the output capacitor stand-ins are 100 pF and 99.9 pF. A stand-in whose subcircuit has the wrong name makes every deck print no figure.
+
+## Reference benches
+
+`vref.sp`, `vref_startup.sp` and `vref_op.sp` measure the supply block's reference cell through signoff/supply.toml. They feed the cell from {vdd}, and `vref_startup.sp` also takes {ramp}. The reference section of the user guide (doc/vref.rst) gives what each prints, the rows that hold the figures and the results.
