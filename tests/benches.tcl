@@ -12,8 +12,18 @@ if {[auto_execok ngspice] eq ""} {
     exit 1
 }
 
-# Run a deck on one stand-in: returns the printed figure, or {} with none
-proc run {deck name figure} {
+# Start ngspice as signoff does
+# The start-up file sets the HSPICE-compatible reading that signoff uses with
+# this kit, so a deck that parses only without it fails here as it would there.
+set init [file join $work init]
+file mkdir $init
+set channel [open [file join $init .spiceinit] w]
+puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+close $channel
+set env(SPICE_USERINIT_DIR) $init
+
+# Run a deck on one stand-in: returns every printed figure as a dict
+proc figures {deck name} {
     global root cases work
     set channel [open [file join $root benches $deck.sp]]
     set lines [split [read $channel] \n]
@@ -28,8 +38,20 @@ proc run {deck name figure} {
     set channel [open [file join $work $name.log] w]
     puts $channel $output
     close $channel
-    if {[regexp -line "^$figure = (\\S+)\$" $output -> value] && [string is double -strict $value]} {
-        return $value
+    set result {}
+    foreach {-> figure value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        if {[string is double -strict $value]} {
+            dict set result $figure $value
+        }
+    }
+    return $result
+}
+
+# Run a deck on one stand-in: returns the printed figure, or {} with none
+proc run {deck name figure} {
+    set result [figures $deck $name]
+    if {[dict exists $result $figure]} {
+        return [dict get $result $figure]
     }
     return {}
 }
@@ -93,6 +115,151 @@ set figure [run cout cout_short cap_pf]
 check "short prints $figure pF, under the row's 100 pF" {$figure ne {} && $figure < 100}
 set figure [run cout cout_misnamed cap_pf]
 check "misnamed prints no figure" {$figure eq {}}
+
+# Read a SPICE number with its scale suffix
+proc spice_number {text} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $text -> mantissa suffix]} {
+        error "not a number: $text"
+    }
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    set scale [expr {$suffix eq {} ? 1.0 : [dict get $scales [string tolower $suffix]]}]
+    return [expr {$mantissa * $scale}]
+}
+
+# Read a reference stand-in: element values, tc1 and tc2, and the params
+proc elements {name} {
+    global cases
+    set channel [open [file join $cases $name.spice]]
+    set result {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\.param (.*)$} $line -> assignments]} {
+            foreach assignment $assignments {
+                lassign [split $assignment =] key value
+                dict set result $key [spice_number $value]
+            }
+        } elseif {[regexp {^([a-z]\w*) (\S+) (\S+) (.*)$} $line -> element plus minus rest]} {
+            set words [split $rest]
+            if {[string index $element 0] eq "e"} {
+                set words [lrange $words 2 end]
+            }
+            dict set result $element [spice_number [regsub {^ic=} [lindex $words 0] {}]]
+            foreach word [lrange $words 1 end] {
+                if {[regexp {^(tc1|tc2|ic)=(\S+)$} $word -> key value]} {
+                    dict set result ${element}_$key [spice_number $value]
+                }
+            }
+        }
+    }
+    close $channel
+    return $result
+}
+
+# Work out the reference figures of a stand-in by formula
+# The level is I R (1 + tc1 t + tc2 t^2) with t from -47 to 58 K about 27 C,
+# so its extremes are at the ends or at the vertex. At 1 kHz vref is k vin
+# behind rline + rlevel, with the capacitor from vin across both.
+proc vref_hand {name} {
+    set values [elements $name]
+    dict with values {}
+    set level [expr {$ilevel * $rlevel}]
+    set points [list -47.0 58.0]
+    if {$rlevel_tc2 != 0} {
+        set vertex [expr {-$rlevel_tc1 / (2 * $rlevel_tc2)}]
+        if {$vertex > -47 && $vertex < 58} {
+            lappend points $vertex
+        }
+    }
+    set shifts {}
+    foreach t $points {
+        lappend shifts [expr {$level * ($rlevel_tc1 * $t + $rlevel_tc2 * $t * $t)}]
+    }
+    set x [expr {2 * acos(-1) * 1e3 * $cline * ($rline + $rlevel)}]
+    return [dict create \
+        iq_ua [expr {1e6 * $vdd / $rsupply}] \
+        drift_mv [expr {1e3 * ([tcl::mathfunc::max {*}$shifts] - [tcl::mathfunc::min {*}$shifts])}] \
+        vref_mv [expr {1e3 * ($level + $eline * $vdd)}] \
+        line_dc_mv_per_v [expr {1e3 * abs($eline)}] \
+        line_1k_mv_per_v [expr {1e3 * sqrt(($eline ** 2 + $x ** 2) / (1 + $x ** 2))}]]
+}
+
+# Work out the start-up error of a stand-in at a time after the start
+# The undershoot is the lag of an RC low-pass behind a ramped target, and the
+# overshoot is the ramp's current through the coupling capacitor into rhold.
+proc startup_hand {name time} {
+    set values [elements $name]
+    dict with values {}
+    if {[info exists etarget]} {
+        set tau [expr {$rfilter * $cfilter}]
+        set step [expr {$etarget * $vdd}]
+        return [expr {-1e3 * $step * $tau / $ramp * (exp($ramp / $tau) - 1) * exp(-$time / $tau)}]
+    }
+    set tau [expr {$rhold * $ckick}]
+    return [expr {1e3 * $vdd * $tau / $ramp * (1 - exp(-$ramp / $tau)) * exp(-($time - $ramp) / $tau)}]
+}
+
+# Read the time constant of a start-up stand-in
+proc startup_tau {name} {
+    set values [elements $name]
+    if {[dict exists $values rfilter]} {
+        return [expr {[dict get $values rfilter] * [dict get $values cfilter]}]
+    }
+    return [expr {[dict get $values rhold] * [dict get $values ckick]}]
+}
+
+# Compare the reference deck with the hand figures
+puts "vref.sp"
+set names {iq_ua drift_mv vref_mv line_dc_mv_per_v line_1k_mv_per_v}
+foreach name {nominal falling curved_down curved_up drift_past line_dc_past line_1k_past current_past} {
+    set result [figures vref vref_$name]
+    set hand [vref_hand vref_$name]
+    foreach figure $names {
+        set value [expr {[dict exists $result $figure] ? [dict get $result $figure] : {}}]
+        set expected [format %.6g [dict get $hand $figure]]
+        check "$name: deck $figure $value, hand $expected" {$value ne {} && abs($value - $expected) <= 1e-5 * abs($expected) + 1e-6}
+    }
+    set printed($name) $result
+}
+
+# Check the worst-picks and the figures past each row
+set values [elements vref_curved_down]
+set ends [expr {1e3 * 0.6 * abs([dict get $values rlevel_tc2]) * (58 ** 2 - 47 ** 2)}]
+foreach name {curved_down curved_up} {
+    set value [dict get $printed($name) drift_mv]
+    check "$name prints $value mV, the 27 C extreme, not the [format %.4g $ends] mV between the ends" {abs($value - $ends) > 1}
+}
+foreach {name figure limit} {drift_past drift_mv 30 line_dc_past line_dc_mv_per_v 1.4 line_1k_past line_1k_mv_per_v 1.4 current_past iq_ua 12} {
+    set value [dict get $printed($name) $figure]
+    check "$name prints $figure $value, past the row's $limit" {$value > $limit}
+}
+set value [dict get $printed(line_1k_past) line_dc_mv_per_v]
+check "line_1k_past keeps line_dc at $value mV/V, inside the row" {$value < 1.4}
+foreach name {misnamed garbled} {
+    set result [figures vref vref_$name]
+    check "$name prints no figure" {[dict size $result] == 0}
+}
+
+# Compare the start-up deck with the hand error at the start of the window
+# The deck takes the first time point at or past ramp + 1 ms, up to one
+# maximum step late, so the figure may be smaller by that much decay.
+puts "vref_startup.sp"
+foreach {name sign} {under -1 under_slow -1 over 1 under_past -1 over_past 1} {
+    set values [elements vref_startup_$name]
+    set ramp [dict get $values ramp]
+    set maxstep [expr {$ramp > 1e-3 ? 10e-6 : 2e-6}]
+    set tau [startup_tau vref_startup_$name]
+    set hand [startup_hand vref_startup_$name [expr {$ramp + 1e-3}]]
+    set value [run vref_startup vref_startup_$name vref_error_mv]
+    set slack [expr {abs($hand) * (1 - exp(-$maxstep / $tau) + 2e-3)}]
+    check "$name: deck $value mV, hand [format %.6g $hand] mV" {$value ne {} && abs($value - $hand) <= $slack}
+    check "$name prints the sign of an [expr {$sign > 0 ? "overshoot" : "undershoot"}]" {$value ne {} && $value * $sign > 0}
+    set printed($name) $value
+}
+check "under_past prints $printed(under_past) mV, past the row's -1 mV" {$printed(under_past) ne {} && $printed(under_past) < -1}
+check "over_past prints $printed(over_past) mV, past the row's 1 mV" {$printed(over_past) ne {} && $printed(over_past) > 1}
+foreach name {misnamed garbled} {
+    set value [run vref_startup vref_startup_$name vref_error_mv]
+    check "$name prints no figure" {$value eq {}}
+}
 
 puts "bench tests: $failures of $count failed"
 exit [expr {$failures ? 1 : 0}]
