@@ -47,13 +47,14 @@ proc figures {deck name} {
     return $result
 }
 
+# Pick one figure from a run, or {} with none
+proc pick {result figure} {
+    expr {[dict exists $result $figure] ? [dict get $result $figure] : {}}
+}
+
 # Run a deck on one stand-in: returns the printed figure, or {} with none
 proc run {deck name figure} {
-    set result [figures $deck $name]
-    if {[dict exists $result $figure]} {
-        return [dict get $result $figure]
-    }
-    return {}
+    pick [figures $deck $name] $figure
 }
 
 # Work out the largest tap error of a stand-in string, for 1 V across
@@ -213,7 +214,7 @@ foreach name {nominal falling curved_down curved_up drift_past line_dc_past line
     set result [figures vref vref_$name]
     set hand [vref_hand vref_$name]
     foreach figure $names {
-        set value [expr {[dict exists $result $figure] ? [dict get $result $figure] : {}}]
+        set value [pick $result $figure]
         set expected [format %.6g [dict get $hand $figure]]
         check "$name: deck $figure $value, hand $expected" {$value ne {} && abs($value - $expected) <= 1e-5 * abs($expected) + 1e-6}
     }
@@ -224,15 +225,15 @@ foreach name {nominal falling curved_down curved_up drift_past line_dc_past line
 set values [elements vref_curved_down]
 set ends [expr {1e3 * 0.6 * abs([dict get $values rlevel_tc2]) * (58 ** 2 - 47 ** 2)}]
 foreach name {curved_down curved_up} {
-    set value [dict get $printed($name) drift_mv]
-    check "$name prints $value mV, the 27 C extreme, not the [format %.4g $ends] mV between the ends" {abs($value - $ends) > 1}
+    set value [pick $printed($name) drift_mv]
+    check "$name prints $value mV, the 27 C extreme, not the [format %.4g $ends] mV between the ends" {$value ne {} && abs($value - $ends) > 1}
 }
 foreach {name figure limit} {drift_past drift_mv 30 line_dc_past line_dc_mv_per_v 1.4 line_1k_past line_1k_mv_per_v 1.4 current_past iq_ua 12} {
-    set value [dict get $printed($name) $figure]
-    check "$name prints $figure $value, past the row's $limit" {$value > $limit}
+    set value [pick $printed($name) $figure]
+    check "$name prints $figure $value, past the row's $limit" {$value ne {} && $value > $limit}
 }
-set value [dict get $printed(line_1k_past) line_dc_mv_per_v]
-check "line_1k_past keeps line_dc at $value mV/V, inside the row" {$value < 1.4}
+set value [pick $printed(line_1k_past) line_dc_mv_per_v]
+check "line_1k_past keeps line_dc at $value mV/V, inside the row" {$value ne {} && $value < 1.4}
 foreach name {misnamed garbled} {
     set result [figures vref vref_$name]
     check "$name prints no figure" {[dict size $result] == 0}

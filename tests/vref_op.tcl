@@ -221,7 +221,7 @@ foreach device [concat $nfets $pfets] {
         set named $device
     }
 }
-check "unedited margin $margin mV, probe [format %.4f $hand] mV in $named" {$margin ne {} && $hand ne {} && abs($margin - $hand) < 0.1}
+check "unedited margin $margin mV, probe [expr {$hand eq {} ? {none} : [format %.4f $hand]}] mV in $named" {$margin ne {} && $hand ne {} && abs($margin - $hand) < 0.1}
 check "unedited names $least, probe $named" {$least eq $named}
 
 # Check the worst-pick in each device list
@@ -240,10 +240,10 @@ foreach {name chain other} {beta_short beta vgs vgs_short vgs beta} {
     set rest [figure $probe id_$other]
     check "$name raises startup_ua from $startup to $value uA" {$value ne {} && $startup ne {} && $value > 1.5 * $startup}
     if {$own ne {} && $rest ne {}} {
-        set own [expr {1e6 * abs($own)}]
-        set rest [expr {1e6 * abs($rest)}]
+        set own [format %.6g [expr {1e6 * abs($own)}]]
+        set rest [format %.6g [expr {1e6 * abs($rest)}]]
     }
-    check "$name reports the $chain chain: probe $chain [format %.6g $own] uA, $other [format %.6g $rest] uA" \
+    check "$name reports the $chain chain: probe $chain $own uA, $other $rest uA" \
         {$value ne {} && $own ne {} && $rest ne {} && $own > $rest && abs($value - $own) < 1e-4 * $own}
 }
 
