@@ -8,10 +8,14 @@ set num_threads=1
 op
 
 * smallest VDS over VDSAT of the devices meant to be saturated
-* The model gives both in magnitude for the pfet too.
+* The model gives both in magnitude for the pfet too. Each device starts from a
+* margin of -1 V, so a device missing from the netlist fails the row instead of
+* repeating the previous device's figures.
 let margin = 10
 set worst = none
-foreach device xbeta_in xbeta_out1 xbeta_out2 xbeta_out3 xbeta_out4 xbeta_out5 xbeta_out6 xbeta_out7 xbeta_out8 xbeta_casc1 xbeta_casc2 xbeta_casc3 xbeta_casc4 xbeta_casc5 xbeta_casc6 xbeta_casc7 xbeta_casc8 xbeta_pcsink xvgs_sense xvgs_follow xvgs_pcsink xref xbias
+foreach device xbeta_in xbeta_ncdiode xbeta_out1 xbeta_out2 xbeta_out3 xbeta_out4 xbeta_out5 xbeta_out6 xbeta_out7 xbeta_out8 xbeta_casc1 xbeta_casc2 xbeta_casc3 xbeta_casc4 xbeta_casc5 xbeta_casc6 xbeta_casc7 xbeta_casc8 xbeta_pcsink xvgs_sense xvgs_follow xvgs_pcsink xref xbias
+  let vds = -1
+  let vdsat = 0
   let vds = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]
   let vdsat = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   if vds - vdsat < margin
@@ -19,7 +23,9 @@ foreach device xbeta_in xbeta_out1 xbeta_out2 xbeta_out3 xbeta_out4 xbeta_out5 x
     set worst = $device
   end
 end
-foreach device xbeta_pin xbeta_pcin xbeta_pout xbeta_pcout xbeta_ncsrc xbeta_ncsrcc xvgs_pin xvgs_pcin xvgs_pout xvgs_pcout xsum_beta1 xsum_betac1 xsum_beta2 xsum_betac2 xsum_beta3 xsum_betac3 xsum_beta4 xsum_betac4 xsum_vgs xsum_vgsc xbias_p xbias_pc
+foreach device xbeta_pin xbeta_pcin xbeta_pout xbeta_pcout xbeta_ncsrc xbeta_ncsrcc xvgs_pin xvgs_pcin xvgs_pout xvgs_pcout xsum_beta1 xsum_betac1 xsum_beta2 xsum_betac2 xsum_beta3 xsum_betac3 xsum_beta4 xsum_betac4 xsum_vgs xsum_vgsc xbias_p xbias_pc xbeta_pcdiode xvgs_pcdiode
+  let vds = -1
+  let vdsat = 0
   let vds = @m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]
   let vdsat = @m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
   if vds - vdsat < margin
@@ -32,6 +38,9 @@ echo "saturation_margin_mv = $&saturation_margin_mv"
 echo "least margin in $worst"
 
 * larger of the two start-up pull-up currents
+* A missing pull-up reads as 1 A, which fails the row.
+let beta_start = 1
+let vgs_start = 1
 let beta_start = @m.xdut.xbeta_up4.msky130_fd_pr__pfet_01v8_lvt[id]
 let vgs_start = @m.xdut.xvgs_up4.msky130_fd_pr__pfet_01v8_lvt[id]
 let startup_ua = 1e6*abs(beta_start)

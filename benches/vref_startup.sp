@@ -1,8 +1,9 @@
 Reference start-up from 0 V
 
 * The DC value is the running supply, which the operating point uses. The
-* transient starts from 0 V on every node and follows the ramp.
-vsupply vin 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+* transient starts from 0 V on every node and follows the ramp. The corner at
+* ramp + 1 ms puts a time point exactly on the start of the window.
+vsupply vin 0 dc {vdd} pwl(0 0 {ramp} {vdd} {ramp+1m} {vdd})
 vramp ramp_time 0 {ramp}
 xdut vin 0 vref nbias vref
 

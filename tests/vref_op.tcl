@@ -42,10 +42,10 @@ close $channel
 # Devices the deck holds in saturation
 set nfets {xbeta_in xbeta_out1 xbeta_out2 xbeta_out3 xbeta_out4 xbeta_out5 xbeta_out6 xbeta_out7 xbeta_out8
     xbeta_casc1 xbeta_casc2 xbeta_casc3 xbeta_casc4 xbeta_casc5 xbeta_casc6 xbeta_casc7 xbeta_casc8
-    xbeta_pcsink xvgs_sense xvgs_follow xvgs_pcsink xref xbias}
+    xbeta_pcsink xvgs_sense xvgs_follow xvgs_pcsink xref xbias xbeta_ncdiode}
 set pfets {xbeta_pin xbeta_pcin xbeta_pout xbeta_pcout xbeta_ncsrc xbeta_ncsrcc xvgs_pin xvgs_pcin xvgs_pout xvgs_pcout
     xsum_beta1 xsum_betac1 xsum_beta2 xsum_betac2 xsum_beta3 xsum_betac3 xsum_beta4 xsum_betac4 xsum_vgs xsum_vgsc
-    xbias_p xbias_pc}
+    xbias_p xbias_pc xbeta_pcdiode xvgs_pcdiode}
 
 # Write a copy of the netlist with edits applied, each a regsub on one line
 # An edit that matches nothing leaves the copy unedited, so it is reported.
@@ -175,6 +175,7 @@ set edits {
     beta_short {{^xbeta_up[23] .*\n} {} {^xbeta_up[23] .*\n} {} {^xbeta_up4 beta_u3 } {xbeta_up4 beta_u1 }}
     vgs_short {{^xvgs_up[23] .*\n} {} {^xvgs_up[23] .*\n} {} {^xvgs_up4 vgs_u3 } {xvgs_up4 vgs_u1 }}
     removed {{^xbeta_out8 .*\n} {}}
+    no_pullup {{^xvgs_up4 .*\n} {}}
 }
 set body [lrange $deck 1 end]
 set paths {}
@@ -247,9 +248,11 @@ foreach {name chain other} {beta_short beta vgs vgs_short vgs beta} {
         {$value ne {} && $own ne {} && $rest ne {} && $own > $rest && abs($value - $own) < 1e-4 * $own}
 }
 
-# Check that a missing device stops the figure
+# Check that a missing device fails the rows
 set margin [figure $result(removed) saturation_margin_mv]
-check "removed (no xbeta_out8) prints no margin figure, prints '$margin'" {$margin eq {}}
+check "removed (no xbeta_out8) prints $margin mV, below the row's 20 mV" {$margin ne {} && $margin < 20}
+set value [figure $result(no_pullup) startup_ua]
+check "no_pullup (no xvgs_up4) prints startup_ua $value, above the row's 1 uA" {$value ne {} && $value > 1}
 
 puts "vref_op tests: $failures of $count failed"
 exit [expr {$failures ? 1 : 0}]
