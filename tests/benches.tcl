@@ -12,15 +12,7 @@ if {[auto_execok ngspice] eq ""} {
     exit 1
 }
 
-# Start ngspice as signoff does
-# The start-up file sets the HSPICE-compatible reading that signoff uses with
-# this kit, so a deck that parses only without it fails here as it would there.
-set init [file join $work init]
-file mkdir $init
-set channel [open [file join $init .spiceinit] w]
-puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
-close $channel
-set env(SPICE_USERINIT_DIR) $init
+signoff_spiceinit $work
 
 # Run a deck on one stand-in: returns every printed figure as a dict
 proc figures {deck name} {

@@ -30,3 +30,16 @@ proc listed_misses {prefix} {
     close $channel
     return $ids
 }
+
+# Start ngspice as signoff does
+# The start-up file sets the HSPICE-compatible reading that signoff uses with
+# this kit, so a deck that parses only without it fails here as it would there.
+proc signoff_spiceinit {work} {
+    global env
+    set init [file join $work init]
+    file mkdir $init
+    set channel [open [file join $init .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+    close $channel
+    set env(SPICE_USERINIT_DIR) $init
+}

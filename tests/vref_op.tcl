@@ -23,13 +23,7 @@ foreach path [list $library [file join $root netlist vref.spice] [file join $roo
     }
 }
 
-# Start ngspice as signoff does
-set init [file join $work init]
-file mkdir $init
-set channel [open [file join $init .spiceinit] w]
-puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
-close $channel
-set env(SPICE_USERINIT_DIR) $init
+signoff_spiceinit $work
 
 # Read the product netlist and the deck
 set channel [open [file join $root netlist vref.spice]]
