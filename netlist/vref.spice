@@ -25,16 +25,21 @@ xbeta_r3 beta_res gnd gnd sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=56
 xbeta_r4 beta_res gnd gnd sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=56
 
 * beta multiplier pmos mirror, low-voltage cascoded
-xbeta_pin beta_s1 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+xbeta_pin beta_s1 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 xbeta_pcin beta_p beta_pc beta_s1 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
-xbeta_pout beta_s2 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+xbeta_pout beta_s2 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 xbeta_pcout beta_n beta_pc beta_s2 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
 
 * beta multiplier cascode bias, quarter current
-xbeta_pcdiode beta_pc beta_pc vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6
+* A quarter-size replica of the mirror device is stacked over a wide diode in
+* its own n-well, so the mirror devices keep a drain-source voltage that follows
+* their gate-source voltage. A single long diode held that voltage nearly fixed
+* and pushed the input cascode into triode at 85 degC in fs.
+xbeta_pcreplica beta_replica beta_replica vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=4
+xbeta_pcdiode beta_pc beta_pc beta_replica beta_replica sky130_fd_pr__pfet_01v8_lvt w=8 l=1
 xbeta_pcsink beta_pc beta_n gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1
-xbeta_ncsrc beta_s3 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=2
-xbeta_ncsrcc beta_nc beta_pc beta_s3 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xbeta_ncsrc beta_s3 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+xbeta_ncsrcc beta_nc beta_pc beta_s3 vin sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 xbeta_ncdiode beta_nc beta_nc gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8
 
 * gate-source voltage source: current is vgs_res over the resistor
@@ -44,30 +49,30 @@ xvgs_r1 vgs_res gnd gnd sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=180
 xvgs_r2 vgs_res gnd gnd sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=180
 
 * gate-source voltage source pmos mirror, low-voltage cascoded
-xvgs_pin vgs_s1 vgs_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+xvgs_pin vgs_s1 vgs_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=8
 xvgs_pcin vgs_p vgs_pc vgs_s1 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
-xvgs_pout vgs_s2 vgs_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+xvgs_pout vgs_s2 vgs_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=8
 xvgs_pcout vgs_drain vgs_pc vgs_s2 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
 
 * gate-source voltage source cascode bias, quarter current
-xvgs_pcdiode vgs_pc vgs_pc vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6
+xvgs_pcdiode vgs_pc vgs_pc vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=11
 xvgs_pcsink vgs_pc vgs_res gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 
 * reference diode, fed four beta units and one gate-source unit
-xsum_beta1 sum_s1 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+xsum_beta1 sum_s1 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 xsum_betac1 vref beta_pc sum_s1 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
-xsum_beta2 sum_s2 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+xsum_beta2 sum_s2 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 xsum_betac2 vref beta_pc sum_s2 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
-xsum_beta3 sum_s3 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+xsum_beta3 sum_s3 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 xsum_betac3 vref beta_pc sum_s3 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
-xsum_beta4 sum_s4 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+xsum_beta4 sum_s4 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 xsum_betac4 vref beta_pc sum_s4 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
-xsum_vgs sum_s5 vgs_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+xsum_vgs sum_s5 vgs_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=8
 xsum_vgsc vref vgs_pc sum_s5 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
 xref vref vref gnd gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=4
 
 * bias output diode, one gate-source unit
-xbias_p bias_s vgs_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+xbias_p bias_s vgs_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=8
 xbias_pc nbias vgs_pc bias_s vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
 xbias nbias nbias gnd gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 
