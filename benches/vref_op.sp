@@ -23,7 +23,7 @@ foreach device xbeta_in xbeta_ncdiode xbeta_out1 xbeta_out2 xbeta_out3 xbeta_out
     set worst = $device
   end
 end
-foreach device xbeta_pin xbeta_pcin xbeta_pout xbeta_pcout xbeta_ncsrc xbeta_ncsrcc xvgs_pin xvgs_pcin xvgs_pout xvgs_pcout xsum_beta1 xsum_betac1 xsum_beta2 xsum_betac2 xsum_beta3 xsum_betac3 xsum_beta4 xsum_betac4 xsum_vgs xsum_vgsc xbias_p xbias_pc xbeta_pcdiode xvgs_pcdiode
+foreach device xbeta_pin xbeta_pcin xbeta_pout xbeta_pcout xbeta_ncsrc xbeta_ncsrcc xvgs_pin xvgs_pcin xvgs_pout xvgs_pcout xsum_beta1 xsum_betac1 xsum_beta2 xsum_betac2 xsum_beta3 xsum_betac3 xsum_beta4 xsum_betac4 xsum_vgs xsum_vgsc xbias_p xbias_pc xbeta_pcdiode xbeta_pcreplica xvgs_pcdiode
   let vds = -1
   let vdsat = 0
   let vds = @m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]

@@ -30,7 +30,7 @@ xbeta_pcin beta_p beta_pc beta_s1 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
 xbeta_pout beta_s2 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 xbeta_pcout beta_n beta_pc beta_s2 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
 
-* beta multiplier cascode bias, quarter current
+* beta multiplier cascode biases
 * A quarter-size replica of the mirror device is stacked over a wide diode in
 * its own n-well, so the mirror devices keep a drain-source voltage that follows
 * their gate-source voltage. A single long diode held that voltage nearly fixed

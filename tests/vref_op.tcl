@@ -39,7 +39,7 @@ set nfets {xbeta_in xbeta_out1 xbeta_out2 xbeta_out3 xbeta_out4 xbeta_out5 xbeta
     xbeta_pcsink xvgs_sense xvgs_follow xvgs_pcsink xref xbias xbeta_ncdiode}
 set pfets {xbeta_pin xbeta_pcin xbeta_pout xbeta_pcout xbeta_ncsrc xbeta_ncsrcc xvgs_pin xvgs_pcin xvgs_pout xvgs_pcout
     xsum_beta1 xsum_betac1 xsum_beta2 xsum_betac2 xsum_beta3 xsum_betac3 xsum_beta4 xsum_betac4 xsum_vgs xsum_vgsc
-    xbias_p xbias_pc xbeta_pcdiode xvgs_pcdiode}
+    xbias_p xbias_pc xbeta_pcdiode xbeta_pcreplica xvgs_pcdiode}
 
 # Write a copy of the netlist with edits applied, each a regsub on one line
 # An edit that matches nothing leaves the copy unedited, so it is reported.
