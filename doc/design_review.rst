@@ -87,7 +87,7 @@ These cases were raised against the plan after its review. Each was run as far a
 Review of the regulator work items
 ----------------------------------
 
-The work items for the regulator's schematic were reviewed once before they were handed over, with only the requirements and the corrected plan at hand.
+One reviewer read the requirements, the corrected plan and the three work items for the regulator's schematic before they were handed over, and showed the three faults below.
 
 .. list-table::
    :header-rows: 1

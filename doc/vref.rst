@@ -6,6 +6,8 @@ The reference cell ``vref`` (``netlist/vref.spice``) gives the regulator its 0.6
 Circuit
 -------
 
+The operating figures in this section and in the device table come from ngspice operating points and DC sweeps of ``netlist/vref.spice`` on libs.tech/combined with signoff's ngspice start-up settings, run outside signoff, at tt unless a corner is named.
+
 The beta multiplier is a 1:8 pair of W 2 um, L 1 um units (``xbeta_in`` and ``xbeta_out1`` to ``xbeta_out8``) with 103 kohm in the source of the eight-unit side. It runs in weak inversion, so its current is about n Ut ln 8 over the resistor (71.9 mV across 103 kohm, 0.697 uA at tt and 27 degC). The current rises by about 35 % from -20 to 85 degC, because Ut rises and the resistor falls by 0.25 %/K. The eight-unit side is cascoded (``xbeta_casc1`` to ``xbeta_casc8``), because its drain sits on the pfet mirror's gate and would otherwise move with VIN. Without that cascode, an early version of the multiplier changed its current by 6 % over the supply range.
 
 The gate-source voltage source holds the gate-source voltage of ``xvgs_sense`` across 664 kohm through the follower ``xvgs_follow``, which gives 0.68 uA. Its current falls by about 17 % from -20 to 85 degC.
@@ -19,7 +21,7 @@ Each loop has a start-up. Four W 0.42 um, L 20 um pfets in series pull a node up
 Simulation hazard
 -----------------
 
-The xhigh_po model scales its body resistance by a voltage coefficient that turns the resistance negative beyond a few hundred volts across the body (about 170 V for a 14 um unit, 820 V for 90 um). ngspice's Newton steps can reach that region from a correct point and settle on a false one, which the DC sweeps showed at single points (for example, vref 20 mV low at 28 degC in ss, with 92 kV on the 90 um resistor). The cell avoids it in two ways. Each resistor is made of long units in parallel (four of L 56 um for the multiplier, two of L 180 um for the source), and a dummy pfet with drain and source on the resistor node and its gate and well at vin holds the node within a diode drop of vin. On an earlier sizing of this cell, either measure alone still left single false points, and both together gave none in temperature sweeps of 0.5 to 1.3 degC steps. On the final netlist, with signoff's ngspice settings, DC sweeps of temperature from -20 to 85 degC in 1 and 0.7 degC steps at VIN 1.55, 1.8 and 1.95 V, and of VIN from 1.5 to 2.0 V in 10 mV steps at -20, 27 and 85 degC, at every corner, moved vref by at most 0.244 mV from one point to the next. Note that two xhigh_po units in series, with nothing else on the node between them, gave a false point with 2e15 V on that node at the first operating point, so the layout must draw these resistors as parallel units and never as a series chain.
+The xhigh_po model scales its body resistance by a voltage coefficient that turns the resistance negative beyond a few hundred volts across the body (about 170 V for a 14 um unit and 820 V for 90 um, worked out from the model's equations). ngspice's Newton steps can reach that region from a correct point and settle on a false one, which DC sweeps of an earlier sizing showed at single points (for example, vref 20 mV low at 28 degC in ss, with 92 kV on the 90 um resistor). The cell avoids it in two ways. Each resistor is made of long units in parallel (four of L 56 um for the multiplier, two of L 180 um for the source), and a dummy pfet with drain and source on the resistor node and its gate and well at vin holds the node within a diode drop of vin. On an earlier sizing of this cell, either measure alone still left single false points, and both together gave none in temperature sweeps of 0.5 to 1.3 degC steps. On the final netlist, with signoff's ngspice settings, DC sweeps of temperature from -20 to 85 degC in 1 and 0.7 degC steps at VIN 1.55, 1.8 and 1.95 V, and of VIN from 1.5 to 2.0 V in 10 mV steps at -20, 27 and 85 degC, at every corner, moved vref by at most 0.244 mV from one point to the next. Note that two xhigh_po units in series, with nothing else on the node between them, gave a false point with 2e15 V on that node at the first operating point of an earlier sizing, so the layout must draw these resistors as parallel units and never as a series chain.
 
 Ports
 -----
@@ -47,7 +49,7 @@ Ports
 Devices
 -------
 
-Currents are at tt, 27 degC and VIN 1.8 V, from the operating point of the netlist.
+Currents are at tt, 27 degC and VIN 1.8 V, from an ngspice operating point of the netlist run outside signoff.
 
 .. list-table::
    :header-rows: 1

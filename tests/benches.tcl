@@ -30,18 +30,7 @@ proc figures {deck name} {
     set channel [open [file join $work $name.log] w]
     puts $channel $output
     close $channel
-    set result {}
-    foreach {-> figure value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
-        if {[string is double -strict $value]} {
-            dict set result $figure $value
-        }
-    }
-    return $result
-}
-
-# Pick one figure from a run, or {} with none
-proc pick {result figure} {
-    expr {[dict exists $result $figure] ? [dict get $result $figure] : {}}
+    return [printed_figures $output]
 }
 
 # Run a deck on one stand-in: returns the printed figure, or {} with none
@@ -190,15 +179,6 @@ proc startup_hand {name time} {
     return [expr {1e3 * $vdd * $tau / $ramp * (1 - exp(-$ramp / $tau)) * exp(-($time - $ramp) / $tau)}]
 }
 
-# Read the time constant of a start-up stand-in
-proc startup_tau {name} {
-    set values [elements $name]
-    if {[dict exists $values rfilter]} {
-        return [expr {[dict get $values rfilter] * [dict get $values cfilter]}]
-    }
-    return [expr {[dict get $values rhold] * [dict get $values ckick]}]
-}
-
 # Compare the reference deck with the hand figures
 puts "vref.sp"
 set names {iq_ua drift_mv vref_mv line_dc_mv_per_v line_1k_mv_per_v}
@@ -232,17 +212,13 @@ foreach name {misnamed garbled} {
 }
 
 # Compare the start-up deck with the hand error at the start of the window
-# The deck takes the first time point at or past ramp + 1 ms, up to one
-# maximum step late, so the figure may be smaller by that much decay.
 puts "vref_startup.sp"
 foreach {name sign} {under -1 under_slow -1 over 1 under_past -1 over_past 1} {
     set values [elements vref_startup_$name]
     set ramp [dict get $values ramp]
-    set maxstep [expr {$ramp > 1e-3 ? 10e-6 : 2e-6}]
-    set tau [startup_tau vref_startup_$name]
     set hand [startup_hand vref_startup_$name [expr {$ramp + 1e-3}]]
     set value [run vref_startup vref_startup_$name vref_error_mv]
-    set slack [expr {abs($hand) * (1 - exp(-$maxstep / $tau) + 2e-3)}]
+    set slack [expr {abs($hand) * 1e-3}]
     check "$name: deck $value mV, hand [format %.6g $hand] mV" {$value ne {} && abs($value - $hand) <= $slack}
     check "$name prints the sign of an [expr {$sign > 0 ? "overshoot" : "undershoot"}]" {$value ne {} && $value * $sign > 0}
     set printed($name) $value

@@ -43,3 +43,19 @@ proc signoff_spiceinit {work} {
     close $channel
     set env(SPICE_USERINIT_DIR) $init
 }
+
+# Read every "name = number" line of a simulator log into a dict
+proc printed_figures {output} {
+    set result {}
+    foreach {-> figure value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        if {[string is double -strict $value]} {
+            dict set result $figure $value
+        }
+    }
+    return $result
+}
+
+# Pick one figure from a dict of figures, or {} with none
+proc pick {result figure} {
+    expr {[dict exists $result $figure] ? [dict get $result $figure] : {}}
+}

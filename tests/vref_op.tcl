@@ -143,19 +143,11 @@ proc run_all {paths} {
 # Read every printed figure and the named device of one run
 proc printed {name} {
     global outputs
-    set result {}
-    foreach {-> figure value} [regexp -all -inline -line {^(\w+) = (\S+)$} $outputs($name)] {
-        if {[string is double -strict $value]} {
-            dict set result $figure $value
-        }
-    }
+    set result [printed_figures $outputs($name)]
     if {[regexp -line {^least margin in (\S+)$} $outputs($name) -> device]} {
         dict set result device $device
     }
     return $result
-}
-proc figure {result name} {
-    expr {[dict exists $result $name] ? [dict get $result $name] : {}}
 }
 
 # Make the copies
@@ -192,9 +184,9 @@ foreach {name edit} $edits {
 
 # Check the unedited netlist
 puts "vref_op.sp on the reference"
-set margin [figure $result(unedited) saturation_margin_mv]
-set least [figure $result(unedited) device]
-set startup [figure $result(unedited) startup_ua]
+set margin [pick $result(unedited) saturation_margin_mv]
+set least [pick $result(unedited) device]
+set startup [pick $result(unedited) startup_ua]
 check "unedited prints a positive margin: $margin mV in $least" {$margin ne {} && $margin > 0}
 check "unedited prints startup_ua $startup, below 1 uA" {$startup ne {} && $startup < 1}
 
@@ -203,8 +195,8 @@ set probe [printed probe_unedited]
 set hand {}
 set named {}
 foreach device [concat $nfets $pfets] {
-    set vds [figure $probe vds_$device]
-    set vdsat [figure $probe vdsat_$device]
+    set vds [pick $probe vds_$device]
+    set vdsat [pick $probe vdsat_$device]
     if {$vds eq {} || $vdsat eq {}} {
         set hand {}
         set named "no $device in the probe"
@@ -220,19 +212,19 @@ check "unedited margin $margin mV, probe [expr {$hand eq {} ? {none} : [format %
 check "unedited names $least, probe $named" {$least eq $named}
 
 # Check the worst-pick in each device list
-set margin [figure $result(pfet_out) saturation_margin_mv]
-set least [figure $result(pfet_out) device]
+set margin [pick $result(pfet_out) saturation_margin_mv]
+set least [pick $result(pfet_out) device]
 check "pfet_out prints $margin mV in $least, xsum_beta1 out of saturation" {$margin ne {} && $margin < 0 && $least eq "xsum_beta1"}
-set margin [figure $result(nfet_out) saturation_margin_mv]
-set least [figure $result(nfet_out) device]
+set margin [pick $result(nfet_out) saturation_margin_mv]
+set least [pick $result(nfet_out) device]
 check "nfet_out prints $margin mV in $least, xbeta_pcsink out of saturation" {$margin ne {} && $margin < 0 && $least eq "xbeta_pcsink"}
 
 # Check that a shortened chain raises startup_ua and is the one reported
 foreach {name chain other} {beta_short beta vgs vgs_short vgs beta} {
-    set value [figure $result($name) startup_ua]
+    set value [pick $result($name) startup_ua]
     set probe [printed probe_$name]
-    set own [figure $probe id_$chain]
-    set rest [figure $probe id_$other]
+    set own [pick $probe id_$chain]
+    set rest [pick $probe id_$other]
     check "$name raises startup_ua from $startup to $value uA" {$value ne {} && $startup ne {} && $value > 1.5 * $startup}
     if {$own ne {} && $rest ne {}} {
         set own [format %.6g [expr {1e6 * abs($own)}]]
@@ -243,9 +235,9 @@ foreach {name chain other} {beta_short beta vgs vgs_short vgs beta} {
 }
 
 # Check that a missing device fails the rows
-set margin [figure $result(removed) saturation_margin_mv]
+set margin [pick $result(removed) saturation_margin_mv]
 check "removed (no xbeta_out8) prints $margin mV, below the row's 20 mV" {$margin ne {} && $margin < 20}
-set value [figure $result(no_pullup) startup_ua]
+set value [pick $result(no_pullup) startup_ua]
 check "no_pullup (no xvgs_up4) prints startup_ua $value, above the row's 1 uA" {$value ne {} && $value > 1}
 
 puts "vref_op tests: $failures of $count failed"
