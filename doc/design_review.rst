@@ -21,7 +21,7 @@ Findings on the plan
      - A plain pfet_01v8_lvt mirror into the reference diode moves vref by 49 mV/V. The loop does not reject ripple on its own input, and VOUT moves by 107 mV/V. That gives 19 dB of PSRR at 1 kHz against 40 dB, and a 27 mV shift from VIN 1.8 to 1.55 V against the 1 % row.
      - high
      - Every PMOS branch of the reference is cascoded, and vref may move by at most 1.4 mV/V from 1.55 to 1.95 V and at 1 kHz. The vref bench prints this sensitivity and the hand equations include the vref path. An RC filter is not used, because it cannot reach below 1 kHz in the area.
-     - ``benches/vref.sp`` prints both sensitivities, and the own rows vref_line_dc and vref_line_1k of ``signoff/supply.toml`` hold them at 1.4 mV/V. On the schematic ``signoff run signoff/supply.toml`` gives at most 0.497 mV/V (DC) and 0.470 mV/V (1 kHz), both at fs, and the 30 mismatch samples at tt at most 0.453 and 0.432 mV/V (the Results of the reference section of the user guide). At VIN 1.55 V and -20 degC in ss the 1 kHz figure is 0.489 mV/V. Every pfet branch of ``netlist/vref.spice`` is a low-voltage cascode. The rows stand in ``signoff/pending`` as ``supply:spec:vref_line_dc`` and ``supply:spec:vref_line_1k`` until the layout is drawn. The regulator's share is still open in ``buttile:cell:vref``, ``supply:spec:psrr_1k``, ``supply:spec:vin_low_output`` and ``buttile:handcalc``.
+     - ``benches/vref.sp`` prints both sensitivities, and the own rows vref_line_dc and vref_line_1k of ``signoff/supply.toml`` hold them at 1.4 mV/V. On the schematic ``signoff run signoff/supply.toml`` gives at most 0.497 mV/V (DC) and 0.470 mV/V (1 kHz), both at fs, and ``signoff sim signoff/supply.toml vref --corner tt --samples 30 --schematic`` at most 0.453 and 0.432 mV/V over its 30 mismatch samples. At VIN 1.55 V and -20 degC in ss the 1 kHz figure is 0.489 mV/V (``signoff sim signoff/supply.toml vref --corner ss --at vdd=1.55 --at temp=-20 --schematic``). Every pfet branch of ``netlist/vref.spice`` is a low-voltage cascode. The rows stand in ``signoff/pending`` as ``supply:spec:vref_line_dc`` and ``supply:spec:vref_line_1k`` until the layout is drawn. The regulator's share is still open in ``buttile:cell:vref``, ``supply:spec:psrr_1k``, ``supply:spec:vin_low_output`` and ``buttile:handcalc``.
    * - 2
      - Compensating at the gate node needs about 290 pF for a 300 Hz dominant pole, because the node is about 1.85 Mohm. A 10 pF capacitor instead crosses over at 2.2 MHz, next to the output pole at 50 uA, for about 17 degrees of phase margin, and the large capacitor slews the gate at only 2.5 to 7 mV/us.
      - high
@@ -74,7 +74,7 @@ These cases were raised against the plan after its review. Each was run as far a
    * - 1. A regulator that never starts can pass every binding row, because those rows are taken at an operating point that the solver or a nodeset puts in the running state. The only start-up bench uses a 1 us ramp at 27 degC and feeds a stretch row.
      - Yes, by reading the plan. No binding row is a start-up transient. It cannot be simulated, because no regulator exists yet.
      - A gating row. The transient starts from 0 V on every node with no nodesets, and VIN ramps to 1.55 V in 1 us and in 10 ms, at tt, ss, ff, sf and fs, at 27 and -20 degC, with no load and with 5 mA (a 240 ohm resistor). VOUT must stay within 12 mV, the trimmed_output band, of the running-state operating point of the same case from 1 ms to 2 ms after the ramp ends. That point is a separate DC solution with the corner's trimmed code and the reference loops held on by nodesets. The 1 ms is 20 times the 50 us start-up target and 5 times the gate-charging time of finding 6, so a slow start-up passes and a dead one cannot, and the second millisecond catches a loop that comes up and then collapses.
-     - ``supply:spec:startup_settles`` for the regulator. The reference has the same transient already: ``benches/vref_startup.sp`` ramps VIN to 1.55 V in 1 us and 10 ms from 0 V on every node with no nodesets, at every corner at -20 and 27 degC, and compares vref with the same deck's DC solution from 1 ms to 2 ms after the ramp. The own row vref_startup_settles holds it within 1 mV, and all 20 cases give at most 0.0005 mV on the schematic. The ``vref_no_kick`` fault of ``signoff/supply.toml`` leaves out the start-up injectors and fails that row in all 20 cases, by -17.5 to -483.5 mV, while the DC solution still finds the running state.
+     - ``supply:spec:startup_settles`` for the regulator. The reference has the same transient already: ``benches/vref_startup.sp`` ramps VIN to 1.55 V in 1 us and 10 ms from 0 V on every node with no nodesets, at every corner at -20 and 27 degC, and compares vref with the same deck's DC solution from 1 ms to 2 ms after the ramp. The own row vref_startup_settles holds it within 1 mV, and ``signoff run signoff/supply.toml`` gives at most 0.0005 mV in all 20 cases on the schematic. The ``vref_no_kick`` fault of ``signoff/supply.toml`` leaves out the start-up injectors and fails that row in all 20 cases in the same run, by -17.5 to -483.5 mV, while the DC solution still finds the running state.
    * - 2. The quarter-width pass device still regulates at VIN 1.55 V, so the fault is not caught. At 150 um the gate needs 1.442 V at fs, which leaves the second stage 108 mV of pull-up.
      - Yes, as far as the device shows. At 150 um the gate needs 1.303 to 1.442 V at 27 degC, 108 to 247 mV below VIN, and tt, ff and sf stay under the 1.40 V limit. With the gate at the rail the device could still hold 1.28 to 1.37 V. Whether the second stage absorbs the fault cannot be shown until it is built.
      - The pass device stays at 600 um, because a design is not made weaker so that a fault gets caught. The suggested 300 um meets the 1.40 V limit (at most 1.346 V at fs and -20 degC) and its quarter (8 fingers) fails the row at tt, ss and fs even with an ideal pull-up. It halves the margin to that limit, though, and takes the gate to 1.403 V at fs with the p-well at gnd. The fault is run on the schematic in step 3 and listed as a miss if the row passes.
