@@ -26,6 +26,8 @@ The xhigh_po model scales its body resistance by a voltage coefficient that turn
 Ports
 -----
 
+The levels of vref come from ``signoff run signoff/supply.toml``, and the currents of nbias from the operating points named under Circuit.
+
 .. list-table::
    :header-rows: 1
    :widths: 12 14 74
