@@ -13,7 +13,7 @@ op
 * repeating the previous device's figures.
 let margin = 10
 set worst = none
-foreach device xbeta_in xbeta_ncdiode xbeta_out1 xbeta_out2 xbeta_out3 xbeta_out4 xbeta_out5 xbeta_out6 xbeta_out7 xbeta_out8 xbeta_casc1 xbeta_casc2 xbeta_casc3 xbeta_casc4 xbeta_casc5 xbeta_casc6 xbeta_casc7 xbeta_casc8 xbeta_pcsink xvgs_sense xvgs_follow xvgs_pcsink xref xbias
+foreach device xbeta_in xbeta_out1 xbeta_out2 xbeta_out3 xbeta_out4 xbeta_out5 xbeta_out6 xbeta_out7 xbeta_out8 xbeta_casc1 xbeta_casc2 xbeta_casc3 xbeta_casc4 xbeta_casc5 xbeta_casc6 xbeta_casc7 xbeta_casc8 xbeta_ncdiode1 xbeta_ncdiode2 xcasc_sink xvgs_sense xvgs_follow xref xbias
   let vds = -1
   let vdsat = 0
   let vds = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]
@@ -23,7 +23,7 @@ foreach device xbeta_in xbeta_ncdiode xbeta_out1 xbeta_out2 xbeta_out3 xbeta_out
     set worst = $device
   end
 end
-foreach device xbeta_pin xbeta_pcin xbeta_pout xbeta_pcout xbeta_ncsrc xbeta_ncsrcc xvgs_pin xvgs_pcin xvgs_pout xvgs_pcout xsum_beta1 xsum_betac1 xsum_beta2 xsum_betac2 xsum_beta3 xsum_betac3 xsum_beta4 xsum_betac4 xsum_vgs xsum_vgsc xbias_p xbias_pc xbeta_pcdiode xbeta_pcreplica xvgs_pcdiode
+foreach device xbeta_pin xbeta_pout xbeta_ncsrc xvgs_pin xvgs_pout xsum_beta1 xsum_beta2 xsum_beta3 xsum_beta4 xsum_vgs xbias_p xcasc_diode xbeta_pcout1 xbeta_pcout2 xbeta_pcout3 xbeta_pcout4 xbeta_ncsrcc1 xbeta_ncsrcc2 xvgs_pcout1 xvgs_pcout2 xvgs_pcout3 xvgs_pcout4 xbias_pc1 xbias_pc2 xbias_pc3 xbias_pc4 xsum_betac1_1 xsum_betac1_2 xsum_betac1_3 xsum_betac1_4 xsum_betac2_1 xsum_betac2_2 xsum_betac2_3 xsum_betac2_4 xsum_betac3_1 xsum_betac3_2 xsum_betac3_3 xsum_betac3_4 xsum_betac4_1 xsum_betac4_2 xsum_betac4_3 xsum_betac4_4 xsum_vgsc1 xsum_vgsc2 xsum_vgsc3 xsum_vgsc4
   let vds = -1
   let vdsat = 0
   let vds = @m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]

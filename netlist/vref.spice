@@ -24,23 +24,31 @@ xbeta_r2 beta_res gnd gnd sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=56
 xbeta_r3 beta_res gnd gnd sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=56
 xbeta_r4 beta_res gnd gnd sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=56
 
-* beta multiplier pmos mirror, low-voltage cascoded
-xbeta_pin beta_s1 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4
-xbeta_pcin beta_p beta_pc beta_s1 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
+* beta multiplier pmos mirror, cascoded output
+* The input is a plain diode, because a cascode inside the diode loop needs the
+* diode's gate-source voltage to hold both saturation voltages, and at fs and
+* 85 degC that left under 60 mV for both and failed on mismatch samples.
+xbeta_pin beta_p beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 xbeta_pout beta_s2 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4
-xbeta_pcout beta_n beta_pc beta_s2 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
+xbeta_pcout1 beta_n pcasc beta_s2 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xbeta_pcout2 beta_n pcasc beta_s2 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xbeta_pcout3 beta_n pcasc beta_s2 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xbeta_pcout4 beta_n pcasc beta_s2 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 
-* beta multiplier cascode biases
-* A quarter-size replica of the mirror device is stacked over a wide diode in
-* its own n-well, so the mirror devices keep a drain-source voltage that follows
-* their gate-source voltage. A single long diode held that voltage nearly fixed
-* and pushed the input cascode into triode at 85 degC in fs.
-xbeta_pcreplica beta_replica beta_replica vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=4
-xbeta_pcdiode beta_pc beta_pc beta_replica beta_replica sky130_fd_pr__pfet_01v8_lvt w=8 l=1
-xbeta_pcsink beta_pc beta_n gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1
+* nmos cascode bias, half current
 xbeta_ncsrc beta_s3 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=4
-xbeta_ncsrcc beta_nc beta_pc beta_s3 vin sky130_fd_pr__pfet_01v8_lvt w=4 l=1
-xbeta_ncdiode beta_nc beta_nc gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8
+xbeta_ncsrcc1 beta_nc pcasc beta_s3 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xbeta_ncsrcc2 beta_nc pcasc beta_s3 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xbeta_ncdiode1 beta_nc beta_nc gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16
+xbeta_ncdiode2 beta_nc beta_nc gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16
+
+* pmos cascode bias, shared by every cascode
+* The sink mirrors the long nmos diode in strong inversion, where threshold
+* mismatch moves its current far less than in weak inversion. The earlier
+* replica bias, fed by a weak-inversion sink off xbeta_in, spread the least
+* saturation margin with an 18 mV sigma at fs and 85 degC.
+xcasc_diode pcasc pcasc vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8
+xcasc_sink pcasc beta_nc gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16
 
 * gate-source voltage source: current is vgs_res over the resistor
 xvgs_sense vgs_drain vgs_res gnd gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=1
@@ -48,32 +56,48 @@ xvgs_follow vgs_p vgs_drain vgs_res gnd sky130_fd_pr__nfet_01v8_lvt w=10 l=1
 xvgs_r1 vgs_res gnd gnd sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=180
 xvgs_r2 vgs_res gnd gnd sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=180
 
-* gate-source voltage source pmos mirror, low-voltage cascoded
-xvgs_pin vgs_s1 vgs_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=8
-xvgs_pcin vgs_p vgs_pc vgs_s1 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
-xvgs_pout vgs_s2 vgs_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=8
-xvgs_pcout vgs_drain vgs_pc vgs_s2 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
-
-* gate-source voltage source cascode bias, quarter current
-xvgs_pcdiode vgs_pc vgs_pc vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=11
-xvgs_pcsink vgs_pc vgs_res gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+* gate-source voltage source pmos mirror, cascoded output
+xvgs_pin vgs_p vgs_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+xvgs_pout vgs_s2 vgs_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+xvgs_pcout1 vgs_drain pcasc vgs_s2 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xvgs_pcout2 vgs_drain pcasc vgs_s2 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xvgs_pcout3 vgs_drain pcasc vgs_s2 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xvgs_pcout4 vgs_drain pcasc vgs_s2 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 
 * reference diode, fed four beta units and one gate-source unit
 xsum_beta1 sum_s1 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4
-xsum_betac1 vref beta_pc sum_s1 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
+xsum_betac1_1 vref pcasc sum_s1 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xsum_betac1_2 vref pcasc sum_s1 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xsum_betac1_3 vref pcasc sum_s1 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xsum_betac1_4 vref pcasc sum_s1 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 xsum_beta2 sum_s2 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4
-xsum_betac2 vref beta_pc sum_s2 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
+xsum_betac2_1 vref pcasc sum_s2 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xsum_betac2_2 vref pcasc sum_s2 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xsum_betac2_3 vref pcasc sum_s2 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xsum_betac2_4 vref pcasc sum_s2 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 xsum_beta3 sum_s3 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4
-xsum_betac3 vref beta_pc sum_s3 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
+xsum_betac3_1 vref pcasc sum_s3 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xsum_betac3_2 vref pcasc sum_s3 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xsum_betac3_3 vref pcasc sum_s3 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xsum_betac3_4 vref pcasc sum_s3 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 xsum_beta4 sum_s4 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4
-xsum_betac4 vref beta_pc sum_s4 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
-xsum_vgs sum_s5 vgs_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=8
-xsum_vgsc vref vgs_pc sum_s5 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
+xsum_betac4_1 vref pcasc sum_s4 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xsum_betac4_2 vref pcasc sum_s4 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xsum_betac4_3 vref pcasc sum_s4 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xsum_betac4_4 vref pcasc sum_s4 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xsum_vgs sum_s5 vgs_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+xsum_vgsc1 vref pcasc sum_s5 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xsum_vgsc2 vref pcasc sum_s5 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xsum_vgsc3 vref pcasc sum_s5 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xsum_vgsc4 vref pcasc sum_s5 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 xref vref vref gnd gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=4
 
 * bias output diode, one gate-source unit
-xbias_p bias_s vgs_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=8
-xbias_pc nbias vgs_pc bias_s vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1
+xbias_p bias_s vgs_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+xbias_pc1 nbias pcasc bias_s vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xbias_pc2 nbias pcasc bias_s vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xbias_pc3 nbias pcasc bias_s vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xbias_pc4 nbias pcasc bias_s vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 xbias nbias nbias gnd gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 
 * beta multiplier start-up
@@ -85,7 +109,7 @@ xbeta_up3 beta_u2 gnd beta_u3 vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 xbeta_up4 beta_u3 gnd beta_start vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 xbeta_detect beta_start beta_n gnd gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=1
 xbeta_kick beta_p beta_start beta_n gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1
-xbeta_kickc beta_pc beta_start gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+xbeta_kickc pcasc beta_start gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 
 * resistor clamps
 * The xhigh_po model turns negative past a few hundred volts across its body,
@@ -103,5 +127,5 @@ xvgs_up3 vgs_u2 gnd vgs_u3 vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 xvgs_up4 vgs_u3 gnd vgs_start vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 xvgs_detect vgs_start vgs_res gnd gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=1
 xvgs_kick vgs_p vgs_start vgs_res gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1
-xvgs_kickc vgs_pc vgs_start gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+xvgs_kickc pcasc vgs_start gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 .ends vref

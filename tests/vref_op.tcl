@@ -36,10 +36,13 @@ close $channel
 # Devices the deck holds in saturation
 set nfets {xbeta_in xbeta_out1 xbeta_out2 xbeta_out3 xbeta_out4 xbeta_out5 xbeta_out6 xbeta_out7 xbeta_out8
     xbeta_casc1 xbeta_casc2 xbeta_casc3 xbeta_casc4 xbeta_casc5 xbeta_casc6 xbeta_casc7 xbeta_casc8
-    xbeta_pcsink xvgs_sense xvgs_follow xvgs_pcsink xref xbias xbeta_ncdiode}
-set pfets {xbeta_pin xbeta_pcin xbeta_pout xbeta_pcout xbeta_ncsrc xbeta_ncsrcc xvgs_pin xvgs_pcin xvgs_pout xvgs_pcout
-    xsum_beta1 xsum_betac1 xsum_beta2 xsum_betac2 xsum_beta3 xsum_betac3 xsum_beta4 xsum_betac4 xsum_vgs xsum_vgsc
-    xbias_p xbias_pc xbeta_pcdiode xbeta_pcreplica xvgs_pcdiode}
+    xbeta_ncdiode1 xbeta_ncdiode2 xcasc_sink xvgs_sense xvgs_follow xref xbias}
+set pfets {xbeta_pin xbeta_pout xbeta_ncsrc xvgs_pin xvgs_pout xsum_beta1 xsum_beta2 xsum_beta3 xsum_beta4 xsum_vgs
+    xbias_p xcasc_diode xbeta_pcout1 xbeta_pcout2 xbeta_pcout3 xbeta_pcout4 xbeta_ncsrcc1 xbeta_ncsrcc2
+    xvgs_pcout1 xvgs_pcout2 xvgs_pcout3 xvgs_pcout4 xbias_pc1 xbias_pc2 xbias_pc3 xbias_pc4
+    xsum_betac1_1 xsum_betac1_2 xsum_betac1_3 xsum_betac1_4 xsum_betac2_1 xsum_betac2_2 xsum_betac2_3 xsum_betac2_4
+    xsum_betac3_1 xsum_betac3_2 xsum_betac3_3 xsum_betac3_4 xsum_betac4_1 xsum_betac4_2 xsum_betac4_3 xsum_betac4_4
+    xsum_vgsc1 xsum_vgsc2 xsum_vgsc3 xsum_vgsc4}
 
 # Write a copy of the netlist with edits applied, each a regsub on one line
 # An edit that matches nothing leaves the copy unedited, so it is reported.
@@ -151,13 +154,14 @@ proc printed {name} {
 }
 
 # Make the copies
-# xsum_betac1 at W 0.42 um and L 4 um needs so much gate voltage that it
-# pushes its mirror device xsum_beta1 into triode. xbeta_pcsink with its gate
-# on vin pulls beta_pc to ground and sits in triode itself.
+# The units of xsum_betac1 at W 0.42 um and L 4 um need so much gate voltage
+# that they push their mirror device xsum_beta1 into triode. xcasc_sink with
+# its gate on vin pulls pcasc to ground and sits in triode itself.
 set edits {
     unedited {}
-    pfet_out {{^(xsum_betac1 .*) w=8 l=1$} {\1 w=0.42 l=4}}
-    nfet_out {{^xbeta_pcsink beta_pc beta_n } {xbeta_pcsink beta_pc vin }}
+    pfet_out {{^(xsum_betac1_\d .*) w=2 l=1$} {\1 w=0.42 l=4} {^(xsum_betac1_\d .*) w=2 l=1$} {\1 w=0.42 l=4}
+        {^(xsum_betac1_\d .*) w=2 l=1$} {\1 w=0.42 l=4} {^(xsum_betac1_\d .*) w=2 l=1$} {\1 w=0.42 l=4}}
+    nfet_out {{^xcasc_sink pcasc beta_nc } {xcasc_sink pcasc vin }}
     beta_short {{^xbeta_up[23] .*\n} {} {^xbeta_up[23] .*\n} {} {^xbeta_up4 beta_u3 } {xbeta_up4 beta_u1 }}
     vgs_short {{^xvgs_up[23] .*\n} {} {^xvgs_up[23] .*\n} {} {^xvgs_up4 vgs_u3 } {xvgs_up4 vgs_u1 }}
     removed {{^xbeta_out8 .*\n} {}}
@@ -217,7 +221,7 @@ set least [pick $result(pfet_out) device]
 check "pfet_out prints $margin mV in $least, xsum_beta1 out of saturation" {$margin ne {} && $margin < 0 && $least eq "xsum_beta1"}
 set margin [pick $result(nfet_out) saturation_margin_mv]
 set least [pick $result(nfet_out) device]
-check "nfet_out prints $margin mV in $least, xbeta_pcsink out of saturation" {$margin ne {} && $margin < 0 && $least eq "xbeta_pcsink"}
+check "nfet_out prints $margin mV in $least, xcasc_sink out of saturation" {$margin ne {} && $margin < 0 && $least eq "xcasc_sink"}
 
 # Check that a shortened chain raises startup_ua and is the one reported
 foreach {name chain other} {beta_short beta vgs vgs_short vgs beta} {
