@@ -13,7 +13,7 @@ op
 * repeating the previous device's figures.
 let margin = 10
 set worst = none
-foreach device xbeta_in xbeta_out1 xbeta_out2 xbeta_out3 xbeta_out4 xbeta_out5 xbeta_out6 xbeta_out7 xbeta_out8 xbeta_casc1 xbeta_casc2 xbeta_casc3 xbeta_casc4 xbeta_casc5 xbeta_casc6 xbeta_casc7 xbeta_casc8 xbeta_ncdiode1 xbeta_ncdiode2 xcasc_sink xvgs_sense xvgs_follow xref xbias
+foreach device xbeta_in xbeta_out1 xbeta_out2 xbeta_out3 xbeta_out4 xbeta_out5 xbeta_out6 xbeta_out7 xbeta_out8 xbeta_casc1 xbeta_casc2 xbeta_casc3 xbeta_casc4 xbeta_casc5 xbeta_casc6 xbeta_casc7 xbeta_casc8 xbeta_ncdiode1 xbeta_ncdiode2 xcasc_sink xvgs_sense xvgs_follow1 xvgs_follow2 xvgs_follow3 xvgs_follow4 xvgs_follow5 xvgs_follow6 xvgs_follow7 xvgs_follow8 xvgs_follow9 xvgs_follow10 xvgs_follow11 xvgs_follow12 xvgs_follow13 xvgs_follow14 xvgs_follow15 xref xbias
   let vds = -1
   let vdsat = 0
   let vds = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]

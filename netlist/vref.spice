@@ -51,8 +51,24 @@ xcasc_diode pcasc pcasc vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8
 xcasc_sink pcasc beta_nc gnd gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16
 
 * gate-source voltage source: current is vgs_res over the resistor
+* The follower is wide to keep its gate low, because the output cascode into
+* vgs_drain has the least headroom of the cell at fs, -20 degC and VIN 1.55 V.
 xvgs_sense vgs_drain vgs_res gnd gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-xvgs_follow vgs_p vgs_drain vgs_res gnd sky130_fd_pr__nfet_01v8_lvt w=10 l=1
+xvgs_follow1 vgs_p vgs_drain vgs_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xvgs_follow2 vgs_p vgs_drain vgs_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xvgs_follow3 vgs_p vgs_drain vgs_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xvgs_follow4 vgs_p vgs_drain vgs_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xvgs_follow5 vgs_p vgs_drain vgs_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xvgs_follow6 vgs_p vgs_drain vgs_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xvgs_follow7 vgs_p vgs_drain vgs_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xvgs_follow8 vgs_p vgs_drain vgs_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xvgs_follow9 vgs_p vgs_drain vgs_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xvgs_follow10 vgs_p vgs_drain vgs_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xvgs_follow11 vgs_p vgs_drain vgs_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xvgs_follow12 vgs_p vgs_drain vgs_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xvgs_follow13 vgs_p vgs_drain vgs_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xvgs_follow14 vgs_p vgs_drain vgs_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xvgs_follow15 vgs_p vgs_drain vgs_res gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 xvgs_r1 vgs_res gnd gnd sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=180
 xvgs_r2 vgs_res gnd gnd sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=180
 
@@ -115,10 +131,15 @@ xbeta_kickc pcasc beta_start gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 * The xhigh_po model turns negative past a few hundred volts across its body,
 * and ngspice's Newton steps reached that and settled on false points at
 * single sweep points. Each resistor is therefore made of long units in
-* parallel, and a dummy pfet's drain junction holds each resistor node within
-* a diode drop of vin. A node between two units in series would have neither.
+* parallel, and the drain junctions of a dummy pfet and a dummy nfet hold each
+* resistor node between a diode drop below gnd and a diode drop above vin. A
+* mismatch sample at ff, resistors low, -20 degC settled with beta_res at
+* -19 V while only the pfet clamp was there. A node between two units in
+* series would have no clamp at all.
 xbeta_clamp beta_res vin beta_res vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 xvgs_clamp vgs_res vin vgs_res vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+xbeta_clampn beta_res gnd beta_res gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+xvgs_clampn vgs_res gnd vgs_res gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 
 * gate-source voltage source start-up
 xvgs_up1 vin gnd vgs_u1 vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20

@@ -36,7 +36,8 @@ close $channel
 # Devices the deck holds in saturation
 set nfets {xbeta_in xbeta_out1 xbeta_out2 xbeta_out3 xbeta_out4 xbeta_out5 xbeta_out6 xbeta_out7 xbeta_out8
     xbeta_casc1 xbeta_casc2 xbeta_casc3 xbeta_casc4 xbeta_casc5 xbeta_casc6 xbeta_casc7 xbeta_casc8
-    xbeta_ncdiode1 xbeta_ncdiode2 xcasc_sink xvgs_sense xvgs_follow xref xbias}
+    xbeta_ncdiode1 xbeta_ncdiode2 xcasc_sink xvgs_sense xvgs_follow1 xvgs_follow2 xvgs_follow3 xvgs_follow4 xvgs_follow5 xvgs_follow6 xvgs_follow7 xvgs_follow8
+    xvgs_follow9 xvgs_follow10 xvgs_follow11 xvgs_follow12 xvgs_follow13 xvgs_follow14 xvgs_follow15 xref xbias}
 set pfets {xbeta_pin xbeta_pout xbeta_ncsrc xvgs_pin xvgs_pout xsum_beta1 xsum_beta2 xsum_beta3 xsum_beta4 xsum_vgs
     xbias_p xcasc_diode xbeta_pcout1 xbeta_pcout2 xbeta_pcout3 xbeta_pcout4 xbeta_ncsrcc1 xbeta_ncsrcc2
     xvgs_pcout1 xvgs_pcout2 xvgs_pcout3 xvgs_pcout4 xbias_pc1 xbias_pc2 xbias_pc3 xbias_pc4

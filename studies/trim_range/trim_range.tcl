@@ -3,8 +3,8 @@
 
 namespace eval trim {
     # reference at tt and its spread in percent
-    variable vref 0.59575
-    variable spread {-10.55 11.23}
+    variable vref 0.59577
+    variable spread {-10.77 11.45}
 
     # chosen divider
     variable total 0.85e6
