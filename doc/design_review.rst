@@ -21,7 +21,7 @@ Findings on the plan
      - A plain pfet_01v8_lvt mirror into the reference diode moves vref by 49 mV/V. The loop does not reject ripple on its own input, and VOUT moves by 107 mV/V. That gives 19 dB of PSRR at 1 kHz against 40 dB, and a 27 mV shift from VIN 1.8 to 1.55 V against the 1 % row.
      - high
      - Every PMOS branch of the reference is cascoded, and vref may move by at most 1.4 mV/V from 1.55 to 1.95 V and at 1 kHz. The vref bench prints this sensitivity and the hand equations include the vref path. An RC filter is not used, because it cannot reach below 1 kHz in the area.
-     - ``benches/vref.sp`` prints both sensitivities, and the own rows vref_line_dc and vref_line_1k of ``signoff/supply.toml`` hold them at 1.4 mV/V. On the schematic ``signoff run signoff/supply.toml`` gives at most 0.497 mV/V (DC) and 0.470 mV/V (1 kHz), both at fs, and ``signoff sim signoff/supply.toml vref --corner tt --samples 30 --schematic`` at most 0.453 and 0.432 mV/V over its 30 mismatch samples. At VIN 1.55 V and -20 degC in ss the 1 kHz figure is 0.489 mV/V (``signoff sim signoff/supply.toml vref --corner ss --at vdd=1.55 --at temp=-20 --schematic``). Every pfet branch of ``netlist/vref.spice`` is a low-voltage cascode. The rows stand in ``signoff/pending`` as ``supply:spec:vref_line_dc`` and ``supply:spec:vref_line_1k`` until the layout is drawn. The regulator's share is still open in ``buttile:cell:vref``, ``supply:spec:psrr_1k``, ``supply:spec:vin_low_output`` and ``buttile:handcalc``.
+     - ``benches/vref.sp`` prints both sensitivities, and the own rows vref_line_dc and vref_line_1k of ``signoff/supply.toml`` hold them at 1.4 mV/V, with vref_line_dc_mismatch and vref_line_1k_mismatch on 30 samples at fs, 85 degC and 1.55 V. On the schematic ``signoff run signoff/supply.toml`` gives at most 0.658 mV/V (DC) and 0.642 mV/V (1 kHz), both at sf, and at most 0.570 and 0.626 mV/V on the samples. At VIN 1.55 V and -20 degC in sf the 1 kHz figure is 0.818 mV/V (``signoff sim signoff/supply.toml vref --corner sf --at vdd=1.55 --at temp=-20 --schematic``). Every output branch of the reference's pfet mirrors is a low-voltage cascode, and each mirror's input is a plain diode, whose drain does not move with VIN. The rows stand in ``signoff/pending`` as ``supply:spec:vref_line_dc`` and the like until the layout is drawn. The regulator's share is still open in ``buttile:cell:vref``, ``supply:spec:psrr_1k``, ``supply:spec:vin_low_output`` and ``buttile:handcalc``.
    * - 2
      - Compensating at the gate node needs about 290 pF for a 300 Hz dominant pole, because the node is about 1.85 Mohm. A 10 pF capacitor instead crosses over at 2.2 MHz, next to the output pole at 50 uA, for about 17 degrees of phase margin, and the large capacitor slews the gate at only 2.5 to 7 mV/us.
      - high
@@ -74,14 +74,14 @@ These cases were raised against the plan after its review. Each was run as far a
    * - 1. A regulator that never starts can pass every binding row, because those rows are taken at an operating point that the solver or a nodeset puts in the running state. The only start-up bench uses a 1 us ramp at 27 degC and feeds a stretch row.
      - Yes, by reading the plan. No binding row is a start-up transient. It cannot be simulated, because no regulator exists yet.
      - A gating row. The transient starts from 0 V on every node with no nodesets, and VIN ramps to 1.55 V in 1 us and in 10 ms, at tt, ss, ff, sf and fs, at 27 and -20 degC, with no load and with 5 mA (a 240 ohm resistor). VOUT must stay within 12 mV, the trimmed_output band, of the running-state operating point of the same case from 1 ms to 2 ms after the ramp ends. That point is a separate DC solution with the corner's trimmed code and the reference loops held on by nodesets. The 1 ms is 20 times the 50 us start-up target and 5 times the gate-charging time of finding 6, so a slow start-up passes and a dead one cannot, and the second millisecond catches a loop that comes up and then collapses.
-     - ``supply:spec:startup_settles`` for the regulator. The reference has the same transient already: ``benches/vref_startup.sp`` ramps VIN to 1.55 V in 1 us and 10 ms from 0 V on every node with no nodesets, at every corner at -20 and 27 degC, and compares vref with the same deck's DC solution from 1 ms to 2 ms after the ramp. The own row vref_startup_settles holds it within 1 mV, and ``signoff run signoff/supply.toml`` gives at most 0.0005 mV in all 20 cases on the schematic. The ``vref_no_kick`` fault of ``signoff/supply.toml`` leaves out the start-up injectors and fails that row in all 20 cases in the same run, by -17.5 to -483.5 mV, while the DC solution still finds the running state.
+     - ``supply:spec:startup_settles`` for the regulator. The reference has the same transient already: ``benches/vref_startup.sp`` ramps VIN to 1.55 V in 1 us and 10 ms from 0 V on every node with no nodesets, at every corner at -20 and 27 degC, and compares vref with the same deck's DC solution from 1 ms to 2 ms after the ramp. The own row vref_startup_settles holds it within 1 mV, and ``signoff run signoff/supply.toml`` gives at most 0.0561 mV in all 28 cases on the schematic (the five corners and the two resistor crossings). The ``vref_no_kick`` fault of ``signoff/supply.toml`` leaves out the start-up injectors and fails that row in 11 of the 28 cases in the same run, by up to -443.8 mV, while the DC solution still finds the running state.
    * - 2. The quarter-width pass device still regulates at VIN 1.55 V, so the fault is not caught. At 150 um the gate needs 1.442 V at fs, which leaves the second stage 108 mV of pull-up.
      - Yes, as far as the device shows. At 150 um the gate needs 1.303 to 1.442 V at 27 degC, 108 to 247 mV below VIN, and tt, ff and sf stay under the 1.40 V limit. With the gate at the rail the device could still hold 1.28 to 1.37 V. Whether the second stage absorbs the fault cannot be shown until it is built.
      - The pass device stays at 600 um, because a design is not made weaker so that a fault gets caught. The suggested 300 um meets the 1.40 V limit (at most 1.346 V at fs and -20 degC) and its quarter (8 fingers) fails the row at tt, ss and fs even with an ideal pull-up. It halves the margin to that limit, though, and takes the gate to 1.403 V at fs with the p-well at gnd. The fault is run on the schematic in step 3 and listed as a miss if the row passes.
      - ``studies/passdev_headroom``, ``buttile:fault:pass_width_quarter``, ``buttile:cell:passdev``
    * - 3. Planted errors just past the stated range of -9.3 % to +8.7 % are classed as trimmable, because the rule allows half a step beyond each end code.
      - Yes. At -9.4 % code 0 is 1.2 mV short against a half step of 3.8 mV, and at +8.8 % code 31 is 0.8 mV high against 3.2 mV. Both trim.
-     - The trim range is defined once, as the reference errors that the untrimmable rule accepts, about -9.6 % to +9.0 % on the nominal string. The decision and the planted errors both come from that definition. Each planted error sits a quarter of the end step past its edge, with a twin a quarter step inside, placed from the end codes simulated at that corner.
+     - The trim range is defined once, as the reference errors that the untrimmable rule accepts, -9.6 % to +9.0 % on the first string and -12.507 % to +11.757 % on the chosen divider of 0.85 Mohm. The decision and the planted errors both come from that definition. Each planted error sits a quarter of the end step past its edge, with a twin a quarter step inside, placed from the end codes simulated at that corner.
      - ``studies/trim_range``, ``buttile:calibration``
 
 Review of the regulator work items
@@ -109,3 +109,59 @@ One reviewer read the requirements, the corrected plan and the three work items 
      - medium
      - A bit is kept while VOUT stays at or above 1.2 V, and after the last bit the search compares the code with both neighbours and returns the lowest code within 0.1 mV of the best output. Tests at +2 % and -2 % and for the tied pair on both sides must agree with the sweep.
      - ``buttile:calibration``, ``supply:spec:trimmed_output``
+
+Probe of the reference
+----------------------
+
+The reference's schematic was probed beyond its own benches after it landed, and four faults were shown. The circuit was mended as below, and each case now has a row or a study that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At fs, 85 degC and VIN 1.55 V the least VDS over VDSAT over 30 samples was -13.1 mV (``xbeta_ncsrc``), with an 18.2 mV sample sigma, and 32 of 660 sample runs over the row's corners and points were under 20 mV. The wide-swing input cascode left under 60 mV for two margins there, and the replica bias's weak-inversion sink spread every margin.
+     - high
+     - Each pfet mirror's input is a plain diode, and one cascode gate, from a long pfet diode over a strong-inversion nfet sink, serves every output cascode.
+     - vref_saturation_mismatch, 30 samples at tt, fs and ff over both supply ends and -20, 27 and 85 degC: 80.9 mV least of 540 runs, and -13.087 mV on the first sizing (``signoff run signoff/supply.toml``). ``supply:spec:vref_saturation_mismatch`` until the layout exists.
+   * - The same row at ff, 85 degC, 1.95 V gave -5.5 mV (``xbeta_pcin``), and at fs, -20 degC, 1.55 V -5.8 mV (``xvgs_pout``).
+     - high
+     - The same mend. ``xbeta_pcin`` no longer exists.
+     - vref_saturation_mismatch, as above.
+   * - At fs, 85 degC and VIN 1.55 V the line sensitivity on 30 samples reached 2.24 mV/V at 1 kHz and 1.78 mV/V DC, where summing copies sat near triode.
+     - medium
+     - The same mend, which keeps every summing copy at least 80 mV into saturation on those samples.
+     - vref_line_dc_mismatch and vref_line_1k_mismatch: at most 0.570 and 0.626 mV/V (``signoff run signoff/supply.toml``).
+   * - The level spans -7.1 % (sf, resistors high) to +7.8 % (fs, resistors low) about tt, and samples reach -10.0 % and +10.4 %, beyond the first string's trim range of -9.6 % to +9.0 %. The trim study was also centred on 0.55 V, 8.8 % below the cell's level.
+     - medium
+     - The divider is centred on the level at tt (595.77 mV) and sized to 0.85 Mohm of 3.2 kohm segments, whose range of -12.507 % to +11.757 % covers the crossings plus three sigma of the reference's mismatch and of the amplifier's offset, -10.77 % to +11.45 %. Making the level less sensitive to the resistor corner would take a weaker-inversion diode, which passes the 30 mV drift row, so it was not done.
+     - ``studies/vref_spread`` (its commands and table), ``studies/trim_range`` (its test fails when the chosen divider no longer covers the spread), ``buttile:calibration``. The two crossings at the ends of the spread, fs_res_low and sf_res_high, are corners of ``signoff/supply.toml``.
+
+Review of the reference change
+------------------------------
+
+The mend above changed the reference's circuit, so one reviewer was given only the requirements, the plan and a description of the change, and asked to break it. The reviewer rebuilt the reference from that description, with its own guesses where the description was silent, and showed three faults on that rebuild. Each was then run on ``netlist/vref.spice``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Resistors low against fs at VIN 1.55 V raise both loops' currents and cut the cascode margins. On the netlist the cascode into ``vgs_drain`` kept 47.0 mV nominal at -20 degC and 16.0 mV on one of 30 samples.
+     - medium
+     - The follower ``xvgs_follow`` went from one W 10 um device to fifteen W 2 um units, which lowers ``vgs_drain``. fs_res_low and sf_res_high became corners of ``signoff/supply.toml``.
+     - vref_saturation_resistors, 30 samples at both crossings: 43.4 mV least of 360 runs, and 16.04 mV on the netlist before the follower change. Every other row of the reference holds at both crossings too.
+   * - The 540 sample runs skip ss, sf and the resistor corners, and the cascode gate's sigma on the rebuild was 14 mV.
+     - medium
+     - None beyond the follower. On the netlist the sample sigma of the least margin is 4 to 10 mV at the five corners and 14.3 mV at fs with resistors low.
+     - ``signoff sim studies/vref_spread/spread.toml vref_op --schematic --samples 30`` over all fifteen crossings, both supply ends and three temperatures: 43.4 mV least of 2700 runs (doc/vref.rst, Mismatch and resistor corners).
+   * - A DC solution can settle on a false point at a resistor node, from a single xhigh_po body. On the netlist one sample at ff, resistors low, -20 degC and 1.55 V settled with ``beta_res`` at -19.4 V.
+     - medium
+     - nfet clamps on both resistor nodes bound them from below, as the pfet clamps bound them from above.
+     - 930 sample runs of the vref bench and 2700 of the device bench over the fifteen crossings, with no false point (doc/vref.rst, Simulation hazard).

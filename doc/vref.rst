@@ -8,20 +8,24 @@ Circuit
 
 The operating figures in this section and in the device table come from ngspice operating points and DC sweeps of ``netlist/vref.spice`` on libs.tech/combined with signoff's ngspice start-up settings, run outside signoff, at tt unless a corner is named.
 
-The beta multiplier is a 1:8 pair of W 2 um, L 1 um units (``xbeta_in`` and ``xbeta_out1`` to ``xbeta_out8``) with 103 kohm in the source of the eight-unit side. It runs in weak inversion, so its current is about n Ut ln 8 over the resistor (71.9 mV across 103 kohm, 0.697 uA at tt and 27 degC). The current rises by about 35 % from -20 to 85 degC, because Ut rises and the resistor falls by 0.25 %/K. The eight-unit side is cascoded (``xbeta_casc1`` to ``xbeta_casc8``), because its drain sits on the pfet mirror's gate and would otherwise move with VIN. Without that cascode, an early version of the multiplier changed its current by 6 % over the supply range.
+The beta multiplier is a 1:8 pair of W 2 um, L 1 um units (``xbeta_in`` and ``xbeta_out1`` to ``xbeta_out8``) with 103 kohm in the source of the eight-unit side. It runs in weak inversion, so its current is about n Ut ln 8 over the resistor (71.0 mV across 103 kohm, 0.688 uA at tt and 27 degC). The current rises by about 35 % from -20 to 85 degC, because Ut rises and the resistor falls by 0.25 %/K. The eight-unit side is cascoded (``xbeta_casc1`` to ``xbeta_casc8``), because its drain sits on the pfet mirror's gate and would otherwise move with VIN. Without that cascode, an early version of the multiplier changed its current by 6 % over the supply range.
 
-The gate-source voltage source holds the gate-source voltage of ``xvgs_sense`` across 664 kohm through the follower ``xvgs_follow``, which gives 0.68 uA. Its current falls by about 17 % from -20 to 85 degC.
+The gate-source voltage source holds the gate-source voltage of ``xvgs_sense`` across 664 kohm through the follower ``xvgs_follow1`` to ``xvgs_follow15``, which gives 0.678 uA. Its current falls by about 17 % from -20 to 85 degC. The follower is fifteen W 2 um, L 1 um units, so that its gate-source voltage is small. Its gate (``vgs_drain``) is the drain of the copy that feeds ``xvgs_sense``, and that copy's cascode has the least headroom of the cell, at fs with resistors low, -20 degC and VIN 1.55 V.
 
-Four copies of the multiplier's current and one of the source's current flow into the reference diode ``xref`` (W 4 um, L 4 um), 3.47 uA at tt. The strongly rising multiplier current lifts the diode's gate-source voltage as its threshold falls, which is why the multiplier has four copies and the source one. The ratio and the diode size set both the level and the drift. A larger multiplier share flattens the drift further but raises vref, and the amplifier's input headroom at VIN 1.55 V cannot afford much more level.
+Four copies of the multiplier's current and one of the source's current flow into the reference diode ``xref`` (W 4 um, L 4 um), 3.37 uA at tt. The strongly rising multiplier current lifts the diode's gate-source voltage as its threshold falls, which is why the multiplier has four copies and the source one. The ratio and the diode size set both the level and the drift. A larger multiplier share flattens the drift further but raises vref, and the amplifier's input headroom at VIN 1.55 V cannot afford much more level.
 
-Every pfet branch is a low-voltage cascode. The main devices are W 4 um with L 4 um in the multiplier's branches and L 8 um in the source's, and every cascode is W 8 um, L 1 um. Each loop makes its own cascode gate at a quarter of its current. The multiplier's is a quarter-size replica of its main device (``xbeta_pcreplica``, W 1 um, L 4 um) stacked over a W 8 um diode in its own n-well (``xbeta_pcdiode``), so the main devices keep a drain-source voltage that follows their gate-source voltage over temperature. A single long diode held that voltage nearly fixed, and the input-side cascode then left saturation at 85 degC in ff and fs by up to 83 mV. The source's cascode gate comes from a long pfet diode (``xvgs_pcdiode``, W 0.42 um, L 11 um). The multiplier's nfet cascodes take their gate from an nfet diode (W 0.42 um, L 8 um) fed by a half-current pfet copy.
+Each loop's pfet mirror has a plain diode at its input and a cascode on every output. The mirror devices are all W 4 um, L 4 um, and each output cascode is four parallel W 2 um, L 1 um units (the tiler's pfet unit). The input diode's drain voltage is its own gate-source voltage, which does not move with VIN, so the input needs no cascode. An earlier sizing cascoded the input too, with the diode taken from the cascode's drain. That diode's gate-source voltage then had to hold the saturation voltages of both the mirror device and its cascode, and at fs and 85 degC, where the pfet_01v8_lvt threshold is about 0.16 V, it left under 60 mV for the two, so mismatch samples pushed one or the other into triode.
 
-Each loop has a start-up. Four W 0.42 um, L 20 um pfets in series pull a node up (0.29 uA at tt and 1.8 V). A W 8 um detector on the loop's nfet gate pulls that node down once the loop runs, and while the node is high two W 1 um injectors pull the loop's pfet gate and cascode gate low. One pull-up device of the longest modelled length still draws about 2 uA at 1.95 V, so four are used in series. The injectors do not rely on a fast VIN edge, and the 10 ms ramp of the start-up bench shows that.
+One cascode gate (``pcasc``) serves every output cascode of both loops. It is the gate of a long pfet diode (``xcasc_diode``, W 0.42 um, L 8 um) from vin, whose current is set by the nfet sink ``xcasc_sink`` (W 0.42 um, L 16 um) at about a quarter of the multiplier's current. The sink mirrors the long nfet diodes ``xbeta_ncdiode1`` and ``xbeta_ncdiode2``, which a half-size copy of the multiplier's current (``xbeta_ncsrc``, W 2 um, L 4 um, cascoded by two units) feeds and whose gate is also the gate of the multiplier's nfet cascodes. Both the sink and its diodes run in strong inversion, so threshold mismatch moves the cascode gate's current far less than it would in weak inversion. The diode's gate-source voltage, 0.845 V at tt, leaves each mirror device 0.345 V of drain-source voltage against its 0.162 V of saturation voltage. An earlier bias built the cascode gate from a quarter-size replica of the mirror device, fed by a W 0.5 um, L 1 um sink off ``xbeta_in`` in weak inversion, and that sink's mismatch spread the least saturation margin with an 18 mV sigma at fs and 85 degC.
+
+Each loop has a start-up. Four W 0.42 um, L 20 um pfets in series pull a node up (0.29 uA at tt and 1.8 V). A W 8 um detector on the loop's nfet gate pulls that node down once the loop runs, and while the node is high two W 1 um injectors pull the loop's pfet gate and the shared cascode gate low. One pull-up device of the longest modelled length still draws about 2 uA at 1.95 V, so four are used in series. The injectors do not rely on a fast VIN edge, and the 10 ms ramp of the start-up bench shows that.
 
 Simulation hazard
 -----------------
 
-The xhigh_po model scales its body resistance by a voltage coefficient that turns the resistance negative beyond a few hundred volts across the body (about 170 V for a 14 um unit and 820 V for 90 um, worked out from the model's equations). ngspice's Newton steps can reach that region from a correct point and settle on a false one, which DC sweeps of an earlier sizing showed at single points (for example, vref 20 mV low at 28 degC in ss, with 92 kV on the 90 um resistor). The cell avoids it in two ways. Each resistor is made of long units in parallel (four of L 56 um for the multiplier, two of L 180 um for the source), and a dummy pfet with drain and source on the resistor node and its gate and well at vin holds the node within a diode drop of vin. On an earlier sizing of this cell, either measure alone still left single false points, and both together gave none in temperature sweeps of 0.5 to 1.3 degC steps. On the final netlist, with signoff's ngspice settings, DC sweeps of temperature from -20 to 85 degC in 1 and 0.7 degC steps at VIN 1.55, 1.8 and 1.95 V, and of VIN from 1.5 to 2.0 V in 10 mV steps at -20, 27 and 85 degC, at every corner, moved vref by at most 0.244 mV from one point to the next. Note that two xhigh_po units in series, with nothing else on the node between them, gave a false point with 2e15 V on that node at the first operating point of an earlier sizing, so the layout must draw these resistors as parallel units and never as a series chain.
+The xhigh_po model scales its body resistance by a voltage coefficient that turns the resistance negative beyond a few hundred volts across the body (about 170 V for a 14 um unit and 820 V for 90 um, worked out from the model's equations). ngspice's Newton steps can reach that region from a correct point and settle on a false one, which DC sweeps of an earlier sizing showed at single points (for example, vref 20 mV low at 28 degC in ss, with 92 kV on the 90 um resistor). The cell guards against it in two ways. Each resistor is made of long units in parallel (four of L 56 um for the multiplier, two of L 180 um for the source). Two dummy transistors with drain and source on each resistor node hold the node between a diode drop below gnd and a diode drop above vin: a pfet with its gate and well at vin (``xbeta_clamp``, ``xvgs_clamp``) and an nfet with its gate and body at gnd (``xbeta_clampn``, ``xvgs_clampn``). The nfet clamps came last. Without them, one mismatch sample at ff with resistors low, -20 degC and VIN 1.55 V settled with ``beta_res`` at -19.4 V and the supply drawing 296 uA.
+
+On the final netlist, with signoff's ngspice settings, DC sweeps of temperature from -20 to 85 degC in 1 and 0.7 degC steps at VIN 1.55, 1.8 and 1.95 V, and of VIN from 1.5 to 2.0 V in 10 mV steps at -20, 27 and 85 degC, at every corner, moved vref by at most 0.280 mV from one point to the next, and no resistor node left the range from -0.1 V to vin. That largest step is at sf, 1.8 V and -8 degC, where the point at -9 degC lies 0.07 mV off the trend, inside the solver's tolerance. The trend itself falls by at most 0.232 mV per degree, near -20 degC. Over the fifteen crossings of the process corners with resistors typical, high and low, 930 mismatch-sample runs of the vref bench at -20 degC and VIN 1.55 and 1.95 V (``signoff sim studies/vref_spread/spread.toml vref --schematic --samples 30 --corner ... --at vdd=1.55,1.95 --at temp=-20``) and 2700 of the device bench at both supply ends and -20, 27 and 85 degC showed no false point. Note that two xhigh_po units in series, with nothing else on the node between them, gave a false point with 2e15 V on that node at the first operating point of an earlier sizing, so the layout must draw these resistors as parallel units and never as a series chain.
 
 Ports
 -----
@@ -43,15 +47,15 @@ The levels of vref come from ``signoff run signoff/supply.toml``, and the curren
      - ground and substrate
    * - vref
      - output
-     - the reference, 569 to 627 mV over the corners at 27 degC, 598 mV at tt. It drives gates only, since any DC load current changes the diode's current.
+     - the reference, 566 to 626 mV over the corners at 27 degC, 596 mV at tt. It drives gates only, since any DC load current changes the diode's current.
    * - nbias
      - output
-     - the gate of the diode ``xbias``, an nfet_01v8_lvt of W 2 um and L 1 um (the tiler's nfet unit) carrying one copy of the source's current, 0.680 uA at tt and 27 degC, 0.56 to 0.79 uA over the corners from -20 to 85 degC. Mirror the amplifier tails and the 15 uA bleeder from it with the same unit, which gives about 22 units for the bleeder. It drives gates only.
+     - the gate of the diode ``xbias``, an nfet_01v8_lvt of W 2 um and L 1 um (the tiler's nfet unit) carrying one copy of the source's current, 0.668 uA at tt and 27 degC, 0.55 to 0.77 uA over the corners from -20 to 85 degC. Mirror the amplifier tails and the 15 uA bleeder from it with the same unit, which gives about 22 units for the bleeder. It drives gates only.
 
 Devices
 -------
 
-Currents are at tt, 27 degC and VIN 1.8 V, from an ngspice operating point of the netlist run outside signoff.
+Currents are at tt, 27 degC and VIN 1.8 V, from an ngspice operating point of the netlist run outside signoff. Every device is written as the units that the layout will draw, repeated as instances at the unit's W and L, because ngspice picks a model bin by W and L and a merged width would simulate a different circuit.
 
 .. list-table::
    :header-rows: 1
@@ -68,85 +72,85 @@ Currents are at tt, 27 degC and VIN 1.8 V, from an ngspice operating point of th
      - 2
      - 1
      - 1
-     - 0.697
+     - 0.677
    * - xbeta_out1 to 8, xbeta_casc1 to 8
      - nfet_01v8_lvt
      - 2
      - 1
      - 8 + 8
-     - 0.087
+     - 0.086
    * - xbeta_r1 to 4
      - res_xhigh_po
      - 0.35
      - 56
      - 4 in parallel
-     - 0.174
+     - 0.172
    * - xbeta_pin, xbeta_pout, xsum_beta1 to 4
      - pfet_01v8_lvt
      - 4
      - 4
      - 6
-     - 0.697
-   * - xbeta_pcin, xbeta_pcout, xsum_betac1 to 4
+     - 0.677 to 0.688
+   * - xvgs_pin, xvgs_pout, xsum_vgs, xbias_p
      - pfet_01v8_lvt
-     - 8
+     - 4
+     - 4
+     - 4
+     - 0.667 to 0.679
+   * - xbeta_pcout1 to 4, xvgs_pcout1 to 4, xsum_betac1_1 to xsum_betac4_4, xsum_vgsc1 to 4, xbias_pc1 to 4
+     - pfet_01v8_lvt
+     - 2
      - 1
-     - 6
-     - 0.697
-   * - xbeta_pcreplica, xbeta_pcdiode, xbeta_pcsink
-     - pfet / pfet / nfet_01v8_lvt
-     - 1 / 8 / 0.5
-     - 4 / 1 / 1
-     - 1 + 1 + 1
-     - 0.206
-   * - xbeta_ncsrc, xbeta_ncsrcc, xbeta_ncdiode
-     - pfet / pfet / nfet_01v8_lvt
-     - 2 / 4 / 0.42
-     - 4 / 1 / 8
-     - 1 + 1 + 1
-     - 0.384
-   * - xvgs_sense, xvgs_follow
+     - 4 for each of 8 copies
+     - 0.167 to 0.169
+   * - xbeta_ncsrc, xbeta_ncsrcc1 to 2
+     - pfet_01v8_lvt
+     - 2 / 2
+     - 4 / 1
+     - 1 + 2
+     - 0.372 / 0.186
+   * - xbeta_ncdiode1 to 2
      - nfet_01v8_lvt
-     - 4 / 10
-     - 1
+     - 0.42
+     - 16
+     - 2
+     - 0.186
+   * - xcasc_diode, xcasc_sink
+     - pfet / nfet_01v8_lvt
+     - 0.42 / 0.42
+     - 8 / 16
      - 1 + 1
-     - 0.679
+     - 0.188
+   * - xvgs_sense
+     - nfet_01v8_lvt
+     - 4
+     - 1
+     - 1
+     - 0.667
+   * - xvgs_follow1 to 15
+     - nfet_01v8_lvt
+     - 2
+     - 1
+     - 15
+     - 0.045
    * - xvgs_r1 to 2
      - res_xhigh_po
      - 0.35
      - 180
      - 2 in parallel
-     - 0.340
-   * - xvgs_pin, xvgs_pout, xsum_vgs, xbias_p
-     - pfet_01v8_lvt
-     - 4
-     - 8
-     - 4
-     - 0.68
-   * - xvgs_pcin, xvgs_pcout, xsum_vgsc, xbias_pc
-     - pfet_01v8_lvt
-     - 8
-     - 1
-     - 4
-     - 0.68
-   * - xvgs_pcdiode, xvgs_pcsink
-     - pfet / nfet_01v8_lvt
-     - 0.42 / 1
-     - 11 / 1
-     - 1 + 1
-     - 0.129
+     - 0.339
    * - xref
      - nfet_01v8_lvt
      - 4
      - 4
      - 1
-     - 3.47
+     - 3.37
    * - xbias
      - nfet_01v8_lvt
      - 2
      - 1
      - 1
-     - 0.680
+     - 0.668
    * - xbeta_up1 to 4, xvgs_up1 to 4
      - pfet_01v8_lvt
      - 0.42
@@ -171,8 +175,14 @@ Currents are at tt, 27 degC and VIN 1.8 V, from an ngspice operating point of th
      - 0.35
      - 2
      - none (drain and source joined)
+   * - xbeta_clampn, xvgs_clampn
+     - nfet_01v8_lvt
+     - 0.42
+     - 0.15
+     - 2
+     - none (drain and source joined)
 
-The supply current is 8.19 uA at tt, of which the reference diode takes 3.47 uA, the two loops 2.75 uA, the cascode biases 0.72 uA, the bias output 0.68 uA and the two start-ups 0.57 uA. The multiplier's current checks against the hand figure: n Ut ln 8 over 103 kohm with n = 1.33 gives the 71.9 mV that the operating point shows. Note that ``xbeta_pcdiode`` sits in an n-well of its own, tied to its source, which the layout must draw.
+The supply current is 7.88 uA at tt (7.8825 uA in ``signoff run signoff/supply.toml``), of which the reference diode takes 3.37 uA, the two loops 2.71 uA, the bias output 0.67 uA, the two start-ups 0.57 uA and the cascode biases 0.56 uA. The multiplier's current checks against the hand figure: n Ut ln 8 over 103 kohm with n = 1.32 gives the 71.0 mV that the operating point shows. Every pfet sits in the n-well at vin, so the layout needs no well of its own for the bias.
 
 Benches
 -------
@@ -213,15 +223,27 @@ The own rows of ``signoff/supply.toml`` hold these figures.
      - vref_op.startup_ua
      - at most 1 uA
      - corners, -20, 27 and 85 degC, 1.55 and 1.95 V
+   * - vref_saturation_mismatch
+     - vref_op.saturation_margin_mv
+     - at least 20 mV
+     - 30 samples at tt, fs and ff, -20, 27 and 85 degC, 1.55 and 1.95 V
+   * - vref_line_dc_mismatch
+     - vref.line_dc_mv_per_v
+     - at most 1.4 mV/V
+     - 30 samples at fs, 85 degC, 1.55 V
+   * - vref_line_1k_mismatch
+     - vref.line_1k_mv_per_v
+     - at most 1.4 mV/V
+     - 30 samples at fs, 85 degC, 1.55 V
 
 Results
 -------
 
-The figures below come from ``signoff run signoff/supply.toml`` on the schematic, at 27 degC and VIN 1.8 V unless a row says otherwise.
+The figures below come from ``signoff run signoff/supply.toml`` on the schematic, at 27 degC and VIN 1.8 V unless a row says otherwise. Besides the five corners of the specification, the configuration holds two crossings of a process corner with the resistor corner, fs with resistors low and sf with resistors high, which give the highest and the lowest level.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 14 14 18 18 14
+   :widths: 14 14 12 18 18 14
 
    * - Corner
      - vref (mV)
@@ -230,44 +252,65 @@ The figures below come from ``signoff run signoff/supply.toml`` on the schematic
      - Line, 1 kHz (mV/V)
      - Current (uA)
    * - tt
-     - 598.2
-     - 16.45
-     - 0.388
-     - 0.373
-     - 8.19
-   * - ss
-     - 620.4
-     - 15.56
-     - 0.387
-     - 0.371
-     - 8.16
-   * - ff
-     - 576.3
-     - 17.21
-     - 0.400
-     - 0.385
-     - 8.24
-   * - sf
-     - 569.4
-     - 17.25
-     - 0.377
-     - 0.364
+     - 595.8
+     - 15.12
+     - 0.610
+     - 0.596
      - 7.88
+   * - ss
+     - 617.5
+     - 14.16
+     - 0.603
+     - 0.587
+     - 7.87
+   * - ff
+     - 574.2
+     - 15.87
+     - 0.613
+     - 0.599
+     - 7.92
+   * - sf
+     - 566.0
+     - 15.95
+     - 0.658
+     - 0.642
+     - 7.50
    * - fs
-     - 627.4
-     - 14.92
-     - 0.497
-     - 0.470
-     - 8.49
+     - 625.8
+     - 13.72
+     - 0.561
+     - 0.547
+     - 8.27
+   * - fs_res_low
+     - 643.1
+     - 7.71
+     - 0.571
+     - 0.555
+     - 9.77
+   * - sf_res_high
+     - 552.5
+     - 20.47
+     - 0.649
+     - 0.633
+     - 6.48
 
-The corners span -4.8 % to +4.9 % of the tt level, inside the 5 % that the trim budget assumes. In the same run the start-up bench gave at most 0.0005 mV in all 20 cases, so both ramps settle well inside the 1 mV row. The larger start-up current was 0.507 uA at most (ff, -20 degC, 1.95 V). The least VDS over VDSAT over the 30 cases of the saturation row was 34.1 mV (``xbeta_pcin``, ff, 85 degC, 1.95 V), and 42.1 mV from -20 to 27 degC (fs, -20 degC, 1.55 V). The ``vref_no_kick`` fault, which leaves out the four injectors, fails the start-up row in all 20 cases, by -17.5 to -483.5 mV, while the operating point still finds the running state. That is the failure that the start-up bench exists to catch.
+The five corners span -5.0 % to +5.0 % of the tt level. In the same run the start-up bench gave at most 0.0561 mV in all 28 cases (ss, 27 degC, both ramps), so both ramps settle well inside the 1 mV row. The larger start-up current was 0.507 uA at most (ff, -20 degC, 1.95 V). The least VDS over VDSAT over the 42 cases of the saturation row was 74.2 mV (``xvgs_pcout1``, fs_res_low, -20 degC, 1.55 V). Over the mismatch samples it was 80.9 mV in the 540 runs of vref_saturation_mismatch (fs, -20 degC, 1.55 V, sample 15) and 43.4 mV in the 360 runs of vref_saturation_resistors (fs_res_low, -20 degC, 1.55 V, sample 15). On the 30 samples at fs, 85 degC and 1.55 V the line sensitivity was at most 0.570 mV/V DC and 0.626 mV/V at 1 kHz. The ``vref_no_kick`` fault, which leaves out the four injectors, fails the start-up row in 11 of the 28 cases, by up to -443.8 mV (sf, 1 us ramp, 27 degC), while the operating point still finds the running state. That is the failure that the start-up bench exists to catch. In the other 17 cases leakage alone starts both loops.
 
-``signoff sim signoff/supply.toml vref --corner tt --samples 30 --schematic`` gave, over the 30 mismatch samples and the nominal run, vref 597.5 mV mean with a standard deviation of 5.78 mV (581.0 to 613.5 mV), drift 14.9 to 17.9 mV, DC line sensitivity 0.355 to 0.453 mV/V, line sensitivity at 1 kHz at most 0.432 mV/V and supply current 7.21 to 9.14 uA. Every sample meets the rows of the vref bench, and no sample's temperature sweep showed a false point. The start-up and device benches were not run on the samples.
+Note that the line sensitivity is higher than with the first sizing (0.38 to 0.50 mV/V), because a plain-diode input no longer moves its drain with the outputs'. The output cascodes' drain-induced barrier lowering moves each mirror output's drain by about 21 mV/V at tt (an ngspice operating point at VIN 1.55 and 1.95 V), and the input diode's drain stays where it is. In ngspice operating-point probes of an intermediate sizing, output cascodes of eight units instead of four lowered the line sensitivity by about 11 %. They were not taken, because the rows hold with more than 50 % margin at four units and eight would double the cascodes' area.
+
+Mismatch and resistor corners
+-----------------------------
+
+``signoff sim signoff/supply.toml vref --schematic --corner tt --samples 30 --at vdd=1.8 --at temp=27`` gave, over the 30 samples, vref from 575.99 to 610.22 mV with a standard deviation of 6.42 mV, drift from 13.42 to 16.58 mV, line sensitivity at most 0.688 mV/V DC and 0.672 mV/V at 1 kHz, and supply current from 6.72 to 8.97 uA. The same command gave a sigma of 5.88 mV on the first sizing. The 1:8 pair's threshold mismatch dominates it, because it moves the multiplier's 71 mV.
+
+``signoff sim studies/vref_spread/spread.toml vref --schematic`` crosses the five process corners with resistors high and low at 27 degC and VIN 1.8 V. The level spans 552.45 mV (sf, resistors high, -7.27 %) to 643.13 mV (fs, resistors low, +7.95 %). Both loops set their currents through res_xhigh_po, so the resistor corner alone moves vref by about -13.7 mV and +17.2 mV at every process corner. The drift reaches 20.47 mV and the supply current 9.77 uA in those crossings. studies/vref_spread gives the whole table, and shows that a weaker-inversion diode, which would lower that sensitivity, costs the drift row. With three sigma of this mismatch and of the amplifier's offset added in quadrature, the trim must cover -10.77 % to +11.45 %, and studies/trim_range sizes the divider to -12.507 % to +11.757 %.
+
+The same configuration with ``--samples 30 --corner`` naming all fifteen corners, ``--at vdd=1.55,1.95`` and ``--at temp=-20,27,85`` runs the device bench on 2700 samples. Its least saturation margin was 43.4 mV (fs with resistors low, -20 degC, 1.55 V), with a sample sigma of 14.3 mV there against 4 to 10 mV at the five plain corners. The vref bench on 930 samples of the fifteen corners at -20 degC and VIN 1.55 and 1.95 V gave line sensitivity at most 0.874 mV/V DC and 0.969 mV/V at 1 kHz (sf with resistors low, 1.55 V) and supply current at most 10.79 uA (fs with resistors low, 1.95 V). The vref bench on 30 samples at each of the five resistors-low corners at 85 degC and VIN 1.95 V (``--corner fs_res_low,ff_res_low,tt_res_low,ss_res_low,sf_res_low --at vdd=1.95 --at temp=85``) gave at most 11.90 uA (fs), under the 12 uA of the vref_current row but by only 0.1 uA. That row holds at 27 degC and 1.8 V, where the same corner gives 9.77 uA.
 
 Corner crossings
 ----------------
 
-The reference was run once at VIN 1.55 V and -20 degC in ss and sf, with ``signoff sim signoff/supply.toml vref --corner ss --at vdd=1.55 --at temp=-20 --schematic``, the same for ``vref_op`` and the same for sf. The vref column is the bench's 27 degC level at VIN 1.55 V. The operating point at -20 degC gives 578.9 mV in sf.
+The reference was run once at VIN 1.55 V and -20 degC in ss and sf, with ``signoff sim signoff/supply.toml vref --corner ss --at vdd=1.55 --at temp=-20 --schematic``, the same for ``vref_op`` and the same for sf. The vref column is the bench's 27 degC level at VIN 1.55 V. The operating point at -20 degC gives 574.9 mV in sf.
 
 .. list-table::
    :header-rows: 1
@@ -280,16 +323,16 @@ The reference was run once at VIN 1.55 V and -20 degC in ss and sf, with ``signo
      - Least VDS - VDSAT (mV)
      - Device
    * - ss
-     - 620.3
-     - 0.489
-     - 15.56
-     - 51.0
-     - xvgs_pout
+     - 617.4
+     - 0.762
+     - 14.12
+     - 125.5
+     - xbeta_out1
    * - sf
-     - 569.3
-     - 0.463
-     - 17.25
-     - 71.6
-     - xvgs_pout
+     - 565.9
+     - 0.818
+     - 15.91
+     - 109.6
+     - xbeta_out1
 
-Every device stays in saturation there. Note that the amplifier budget assumed 0.55 V of reference at sf and -20 degC, and the reference gives 578.9 mV there, which leaves the amplifier's input chain about 29 mV less headroom at VIN 1.55 V than that budget.
+Every device stays in saturation there. Note that the amplifier budget assumed 0.55 V of reference at sf and -20 degC, and the reference gives 574.9 mV there, which leaves the amplifier's input chain about 25 mV less headroom at VIN 1.55 V than that budget.

@@ -131,8 +131,8 @@ gallery_cout, the regulator's 7 by 8 output array with no dummy ring, measures 2
 
 ## The supply block
 
-signoff/supply.toml includes the locked specification of the supply and lists each cell as it is built. The reference cell vref has a schematic and no layout yet (`layout = ""`), so signoff runs its benches on the schematic and holds every row of the reference as pending until the layout exists. The regulator's own rows stand in signoff/pending until their benches exist, so `signoff run signoff/supply.toml` ends in SIGNOFF OPEN, which `make test` accepts. doc/vref.rst gives the reference's circuit, ports, devices and figures.
+signoff/supply.toml includes the locked specification of the supply and lists each cell as it is built. The reference cell vref has a schematic and no layout yet (`layout = ""`), so signoff runs its benches on the schematic and holds every row of the reference as pending until the layout exists. Besides the five corners of the specification, the configuration adds two crossings of a process corner with the resistor corner (fs_res_low and sf_res_high), and the reference's saturation and line rows also run on fixed-seed mismatch samples. The regulator's own rows stand in signoff/pending until their benches exist, so `signoff run signoff/supply.toml` ends in SIGNOFF OPEN, which `make test` accepts. doc/vref.rst gives the reference's circuit, ports, devices and figures.
 
 ## Studies
 
-Two studies under studies/ hold decisions for parts that are not built yet. studies/passdev_headroom tabulates the gate voltage that the native pass device needs at 5 mA and VIN 1.55 V over width, corner, temperature and p-well bias. studies/trim_range computes the trim range of the divider under the untrimmable rule and places the planted reference errors from it, and `make test` runs its checks. doc/design_review.rst keeps the design review of the plan and the later cases, each with the test, study or pending row that covers it.
+Three studies under studies/ hold decisions for parts that are not built yet. studies/passdev_headroom tabulates the gate voltage that the native pass device needs at 5 mA and VIN 1.55 V over width, corner, temperature and p-well bias. studies/vref_spread measures the reference's level over the process corners crossed with the resistor corners, and its mismatch sigma. studies/trim_range sizes the divider so that its trim range under the untrimmable rule covers that spread, and places the planted reference errors from it, and `make test` runs its checks. doc/design_review.rst keeps the design review of the plan and the later cases, each with the test, study or pending row that covers it.
