@@ -294,7 +294,7 @@ The figures below come from ``signoff run signoff/supply.toml`` on the schematic
      - 0.633
      - 6.48
 
-The five corners span -5.0 % to +5.0 % of the tt level. In the same run the start-up bench gave at most 0.0561 mV in all 28 cases (ss, 27 degC, both ramps), so both ramps settle well inside the 1 mV row. The larger start-up current was 0.507 uA at most (ff, -20 degC, 1.95 V). The least VDS over VDSAT over the 42 cases of the saturation row was 74.2 mV (``xvgs_pcout1``, fs_res_low, -20 degC, 1.55 V). Over the mismatch samples it was 80.9 mV in the 540 runs of vref_saturation_mismatch (fs, -20 degC, 1.55 V, sample 15) and 43.4 mV in the 360 runs of vref_saturation_resistors (fs_res_low, -20 degC, 1.55 V, sample 15). On the 30 samples at fs, 85 degC and 1.55 V the line sensitivity was at most 0.570 mV/V DC and 0.626 mV/V at 1 kHz. The ``vref_no_kick`` fault, which leaves out the four injectors, fails the start-up row in 11 of the 28 cases, by up to -443.8 mV (sf, 1 us ramp, 27 degC), while the operating point still finds the running state. That is the failure that the start-up bench exists to catch. In the other 17 cases leakage alone starts both loops.
+The five corners span -5.0 % to +5.0 % of the tt level. In the same run the start-up bench gave at most 0.0561 mV in all 28 cases (ss, 27 degC, both ramps), so both ramps settle well inside the 1 mV row. The larger start-up current was 0.507 uA at most (ff, -20 degC, 1.95 V). The least VDS over VDSAT over the 42 cases of the saturation row was 74.2 mV (``xvgs_pcout1``, fs_res_low, -20 degC, 1.55 V). Over the mismatch samples it was 80.9 mV in the 540 runs of vref_saturation_mismatch (fs, -20 degC, 1.55 V, sample 15) and 43.4 mV in the 360 runs of vref_saturation_resistors (fs_res_low, -20 degC, 1.55 V, sample 15). On the 30 samples at fs, 85 degC and 1.55 V the line sensitivity was at most 0.570 mV/V DC and 0.626 mV/V at 1 kHz. The ``vref_no_kick`` fault, which leaves out the four injectors, fails the start-up row in 11 of the 28 cases, by up to -443.8 mV (sf, 1 us ramp, 27 degC), while the operating point still finds the running state. That is the failure that the start-up bench exists to catch. In the other 17 cases leakage alone starts both loops. Plain ngspice transients of the netlist outside signoff, a 100 ms ramp to 1.55 V, a dip from 1.8 V to 0.9 V for 10 us, and a staircase of 0.8, 1.2 and 1.55 V in 1 ms steps, at every corner and at -20, 27 and 85 degC, each brought vref back within 1 mV of the same case's operating point within 2 ms of the last step.
 
 Note that the line sensitivity is higher than with the first sizing (0.38 to 0.50 mV/V), because a plain-diode input no longer moves its drain with the outputs'. The output cascodes' drain-induced barrier lowering moves each mirror output's drain by about 21 mV/V at tt (an ngspice operating point at VIN 1.55 and 1.95 V), and the input diode's drain stays where it is. In ngspice operating-point probes of an intermediate sizing, output cascodes of eight units instead of four lowered the line sensitivity by about 11 %. They were not taken, because the rows hold with more than 50 % margin at four units and eight would double the cascodes' area.
 
@@ -304,6 +304,28 @@ Mismatch and resistor corners
 ``signoff sim signoff/supply.toml vref --schematic --corner tt --samples 30 --at vdd=1.8 --at temp=27`` gave, over the 30 samples, vref from 575.99 to 610.22 mV with a standard deviation of 6.42 mV, drift from 13.42 to 16.58 mV, line sensitivity at most 0.688 mV/V DC and 0.672 mV/V at 1 kHz, and supply current from 6.72 to 8.97 uA. The same command gave a sigma of 5.88 mV on the first sizing. The 1:8 pair's threshold mismatch dominates it, because it moves the multiplier's 71 mV.
 
 ``signoff sim studies/vref_spread/spread.toml vref --schematic`` crosses the five process corners with resistors high and low at 27 degC and VIN 1.8 V. The level spans 552.45 mV (sf, resistors high, -7.27 %) to 643.13 mV (fs, resistors low, +7.95 %). Both loops set their currents through res_xhigh_po, so the resistor corner alone moves vref by about -13.7 mV and +17.2 mV at every process corner. The drift reaches 20.47 mV and the supply current 9.77 uA in those crossings. studies/vref_spread gives the whole table, and shows that a weaker-inversion diode, which would lower that sensitivity, costs the drift row. With three sigma of this mismatch and of the amplifier's offset added in quadrature, the trim must cover -10.77 % to +11.45 %, and studies/trim_range sizes the divider to -12.507 % to +11.757 %.
+
+The probe that first showed the reference losing saturation on samples is repeated by these commands, each on 30 samples:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Command
+     - First sizing
+     - This netlist
+   * - ``signoff sim signoff/supply.toml vref_op --schematic --corner fs --samples 30 --at vdd=1.55 --at temp=85``
+     - -13.1 mV least margin
+     - 121.5 mV
+   * - the same at ff, ``--at vdd=1.95 --at temp=85``
+     - -5.5 mV
+     - 149.5 mV
+   * - the same at fs, ``--at vdd=1.55 --at temp=-20``
+     - -5.8 mV
+     - 80.9 mV
+   * - ``signoff sim signoff/supply.toml vref --schematic --corner fs --samples 30 --at vdd=1.55 --at temp=85``
+     - 2.24 mV/V at 1 kHz, 1.78 mV/V DC
+     - 0.626 mV/V at 1 kHz, 0.570 mV/V DC
 
 The same configuration with ``--samples 30 --corner`` naming all fifteen corners, ``--at vdd=1.55,1.95`` and ``--at temp=-20,27,85`` runs the device bench on 2700 samples. Its least saturation margin was 43.4 mV (fs with resistors low, -20 degC, 1.55 V), with a sample sigma of 14.3 mV there against 4 to 10 mV at the five plain corners. The vref bench on 930 samples of the fifteen corners at -20 degC and VIN 1.55 and 1.95 V gave line sensitivity at most 0.874 mV/V DC and 0.969 mV/V at 1 kHz (sf with resistors low, 1.55 V) and supply current at most 10.79 uA (fs with resistors low, 1.95 V). The vref bench on 30 samples at each of the five resistors-low corners at 85 degC and VIN 1.95 V (``--corner fs_res_low,ff_res_low,tt_res_low,ss_res_low,sf_res_low --at vdd=1.95 --at temp=85``) gave at most 11.90 uA (fs), under the 12 uA of the vref_current row but by only 0.1 uA. That row holds at 27 degC and 1.8 V, where the same corner gives 9.77 uA.
 
