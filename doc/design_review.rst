@@ -123,7 +123,7 @@ The reference's schematic was probed beyond its own benches after it landed, and
      - Severity
      - Fix
      - Covered by
-   * - At fs, 85 degC and VIN 1.55 V the least VDS over VDSAT over 30 samples was -13.1 mV (``xbeta_ncsrc``), with an 18.2 mV sample sigma, and 31 of the 540 sample runs of vref_saturation_mismatch at tt, fs and ff were under 20 mV (``signoff sim signoff/supply.toml vref_op --schematic`` on the first sizing). The wide-swing input cascode left under 60 mV for two margins there, and the replica bias's weak-inversion sink spread every margin.
+   * - At fs, 85 degC and VIN 1.55 V the least VDS over VDSAT over 30 samples was -13.1 mV (``xbeta_ncsrc``), with an 18.2 mV sample sigma, and 31 of the 540 sample runs of vref_saturation_mismatch at tt, fs and ff were under 20 mV (``signoff sim signoff/supply.toml vref_op --schematic`` on the first sizing). The wide-swing input cascode left 109 mV for its two margins together there (37.2 and 71.6 mV nominal, an ngspice operating point of the first sizing at 1.55 V), and the replica bias's weak-inversion sink spread every margin.
      - high
      - Each pfet mirror's input is a plain diode, and one cascode gate, from a long pfet diode over a strong-inversion nfet sink, serves every output cascode.
      - vref_saturation_mismatch, 30 samples at tt, fs and ff over both supply ends and -20, 27 and 85 degC: 80.9 mV least of 540 runs, and -13.087 mV on the first sizing (``signoff run signoff/supply.toml``). ``supply:spec:vref_saturation_mismatch`` until the layout exists.

@@ -14,7 +14,7 @@ The gate-source voltage source holds the gate-source voltage of ``xvgs_sense`` a
 
 Four copies of the multiplier's current and one of the source's current flow into the reference diode ``xref`` (W 4 um, L 4 um), 3.37 uA at tt. The strongly rising multiplier current lifts the diode's gate-source voltage as its threshold falls, which is why the multiplier has four copies and the source one. The ratio and the diode size set both the level and the drift. A larger multiplier share flattens the drift further but raises vref, and the amplifier's input headroom at VIN 1.55 V cannot afford much more level.
 
-Each loop's pfet mirror has a plain diode at its input and a cascode on every output. The mirror devices are all W 4 um, L 4 um, and each output cascode is four parallel W 2 um, L 1 um units (the tiler's pfet unit). The input diode's drain voltage is its own gate-source voltage, which does not move with VIN, so the input needs no cascode. An earlier sizing cascoded the input too, with the diode taken from the cascode's drain. That diode's gate-source voltage then had to hold the saturation voltages of both the mirror device and its cascode, and at fs and 85 degC, where the pfet_01v8_lvt threshold is about 0.16 V, it left under 60 mV for the two, so mismatch samples pushed one or the other into triode.
+Each loop's pfet mirror has a plain diode at its input and a cascode on every output. The mirror devices are all W 4 um, L 4 um, and each output cascode is four parallel W 2 um, L 1 um units (the tiler's pfet unit). The input diode's drain voltage is its own gate-source voltage, which does not move with VIN, so the input needs no cascode. An earlier sizing cascoded the input too, with the diode taken from the cascode's drain. That diode's gate-source voltage then had to hold the saturation voltages of both the mirror device and its cascode, and at fs and 85 degC, where the pfet_01v8_lvt threshold is about 0.16 V, it left 109 mV for the two margins together (37.2 mV for ``xbeta_pin`` and 71.6 mV for its cascode at 1.55 V, an ngspice operating point of that sizing), so mismatch samples pushed one or the other into triode.
 
 One cascode gate (``pcasc``) serves every output cascode of both loops. It is the gate of a long pfet diode (``xcasc_diode``, W 0.42 um, L 8 um) from vin, whose current is set by the nfet sink ``xcasc_sink`` (W 0.42 um, L 16 um) at about a quarter of the multiplier's current. The sink mirrors the long nfet diodes ``xbeta_ncdiode1`` and ``xbeta_ncdiode2``, which a half-size copy of the multiplier's current (``xbeta_ncsrc``, W 2 um, L 4 um, cascoded by two units) feeds and whose gate is also the gate of the multiplier's nfet cascodes. Both the sink and its diodes run in strong inversion, so threshold mismatch moves the cascode gate's current far less than it would in weak inversion. The diode's gate-source voltage, 0.845 V at tt, leaves each mirror device 0.345 V of drain-source voltage against its 0.162 V of saturation voltage. An earlier bias built the cascode gate from a quarter-size replica of the mirror device, fed by a W 0.5 um, L 1 um sink off ``xbeta_in`` in weak inversion, and that sink's mismatch spread the least saturation margin with an 18 mV sigma at fs and 85 degC.
 

@@ -26,8 +26,9 @@ xbeta_r4 beta_res gnd gnd sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=56
 
 * beta multiplier pmos mirror, cascoded output
 * The input is a plain diode, because a cascode inside the diode loop needs the
-* diode's gate-source voltage to hold both saturation voltages, and at fs and
-* 85 degC that left under 60 mV for both and failed on mismatch samples.
+* diode's gate-source voltage to hold both saturation voltages. At fs and
+* 85 degC that left 109 mV for the two margins together, and mismatch samples
+* pushed one or the other into triode.
 xbeta_pin beta_p beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 xbeta_pout beta_s2 beta_p vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 xbeta_pcout1 beta_n pcasc beta_s2 vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1
