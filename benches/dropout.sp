@@ -1,0 +1,132 @@
+Output shift of the supply at low VIN
+
+* tie the p-well to the source unless a row says otherwise
+.param wellsel=1
+
+* feed the block and sink 5 mA from vout
+vsupply vin 0 dc {vdd}
+vsense vout sense 0
+iload vout 0 dc 5m
+xdut vin 0 vout sense trim0 trim1 trim2 trim3 trim4 wellsel supply
+
+* hold trim code 16 and the well select
+* The trim search comes with a later bench, and code 16 stands until then.
+* trim4 and wellsel follow vin when it steps.
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+etrim4 trim4 0 vin 0 1
+ewell wellsel 0 vin 0 {wellsel}
+
+
+* solve by source stepping alone, and check the point
+* The kit's xhigh_po model turns its resistance to zero and then negative some
+* tens of volts across a body. Gmin stepping settles there often and voids
+* runs with overflows in the model, and source stepping settles there on a
+* few percent of mismatch samples (taps at tens of volts, cm at 1e8 V). Each
+* operating point is therefore checked, and solved again by transient, whose
+* end state after 1 ms is taken as the point, while any node of the divider or
+* of the first stage lies outside the rails. An ac or tran analysis that
+* follows repeats the method that passed.
+.options noopiter gminsteps=0 rshunt=1e12
+
+.control
+set num_threads=1
+let method = 0
+
+* solve at VIN 1.8 V, then at 1.55 V
+alter vsupply dc = 1.8
+* solve, and solve again by transient while a node of the divider or of
+* the first stage lies outside the rails
+let outside = 1
+while outside and method < 3
+  op
+  let outside = 0
+  foreach node vout xdut.fb xdut.gate xdut.xamp.cm xdut.xamp.comp xdut.xamp.first xdut.xamp.first_b xdut.xdiv.tap0 xdut.xdiv.tap1 xdut.xdiv.tap2 xdut.xdiv.tap3 xdut.xdiv.tap4 xdut.xdiv.tap5 xdut.xdiv.tap6 xdut.xdiv.tap7 xdut.xdiv.tap8 xdut.xdiv.tap9 xdut.xdiv.tap10 xdut.xdiv.tap11 xdut.xdiv.tap12 xdut.xdiv.tap13 xdut.xdiv.tap14 xdut.xdiv.tap15 xdut.xdiv.tap16 xdut.xdiv.tap17 xdut.xdiv.tap18 xdut.xdiv.tap19 xdut.xdiv.tap20 xdut.xdiv.tap21 xdut.xdiv.tap22 xdut.xdiv.tap23 xdut.xdiv.tap24 xdut.xdiv.tap25 xdut.xdiv.tap26 xdut.xdiv.tap27 xdut.xdiv.tap28 xdut.xdiv.tap29 xdut.xdiv.tap30 xdut.xdiv.tap31
+    if v($node) > v(vin) + 0.2 or v($node) < -0.2
+      let outside = 1
+    end
+  end
+  if outside
+    let method = method + 1
+    if method = 1
+      optran 0 0 0 100n 1m 0
+    end
+    if method = 2
+      optran 0 1 0 100n 1m 0
+    end
+  end
+end
+if outside
+  echo "no operating point with the divider and first stage inside the rails"
+  quit
+end
+let vout_18_v = v(vout)
+set high = $curplot
+alter vsupply dc = 1.55
+* solve, and solve again by transient while a node of the divider or of
+* the first stage lies outside the rails
+let outside = 1
+while outside and method < 3
+  op
+  let outside = 0
+  foreach node vout xdut.fb xdut.gate xdut.xamp.cm xdut.xamp.comp xdut.xamp.first xdut.xamp.first_b xdut.xdiv.tap0 xdut.xdiv.tap1 xdut.xdiv.tap2 xdut.xdiv.tap3 xdut.xdiv.tap4 xdut.xdiv.tap5 xdut.xdiv.tap6 xdut.xdiv.tap7 xdut.xdiv.tap8 xdut.xdiv.tap9 xdut.xdiv.tap10 xdut.xdiv.tap11 xdut.xdiv.tap12 xdut.xdiv.tap13 xdut.xdiv.tap14 xdut.xdiv.tap15 xdut.xdiv.tap16 xdut.xdiv.tap17 xdut.xdiv.tap18 xdut.xdiv.tap19 xdut.xdiv.tap20 xdut.xdiv.tap21 xdut.xdiv.tap22 xdut.xdiv.tap23 xdut.xdiv.tap24 xdut.xdiv.tap25 xdut.xdiv.tap26 xdut.xdiv.tap27 xdut.xdiv.tap28 xdut.xdiv.tap29 xdut.xdiv.tap30 xdut.xdiv.tap31
+    if v($node) > v(vin) + 0.2 or v($node) < -0.2
+      let outside = 1
+    end
+  end
+  if outside
+    let method = method + 1
+    if method = 1
+      optran 0 0 0 100n 1m 0
+    end
+    if method = 2
+      optran 0 1 0 100n 1m 0
+    end
+  end
+end
+if outside
+  echo "no operating point with the divider and first stage inside the rails"
+  quit
+end
+let vout_155_v = v(vout)
+let gate_155_v = v(xdut.gate)
+let vout_18_v = {$high}.vout_18_v
+let vout_shift_pct = 100*abs(vout_155_v - vout_18_v)/vout_18_v
+echo "vout_18_v = $&vout_18_v"
+echo "vout_155_v = $&vout_155_v"
+echo "gate_155_v = $&gate_155_v"
+echo "vout_shift_pct = $&vout_shift_pct"
+
+* smallest VDS over VDSAT of the amplifier's transistors at VIN 1.55 V
+* The model gives both in magnitude for the pfet too. Each device starts from
+* a margin of -1 V, so a device missing from the netlist fails the row.
+let margin = 10
+set worst = none
+foreach device xbias_sink xtail1 xtail2 xpair_ref1 xpair_ref2 xpair_fb1 xpair_fb2 xsink1 xsink2 xsink3 xsink4 xsink_casc1 xsink_casc2 xsink_casc3 xsink_casc4
+  let vds = -1
+  let vdsat = 0
+  let vds = @m.xdut.xamp.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vdsat = @m.xdut.xamp.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  if vds - vdsat < margin
+    let margin = vds - vdsat
+    set worst = $device
+  end
+end
+foreach device xbias_diode xshift_refsrc xshift_ref1 xshift_ref2 xshift_ref3 xshift_ref4 xshift_ref5 xshift_ref6 xshift_ref7 xshift_ref8 xshift_fbsrc xshift_fb1 xshift_fb2 xshift_fb3 xshift_fb4 xshift_fb5 xshift_fb6 xshift_fb7 xshift_fb8 xload1 xload2 xload3 xload4 xload_b1 xload_b2 xload_b3 xload_b4 xdrive1 xdrive2 xdrive3 xdrive4 xdrive5 xdrive6 xdrive7 xdrive8 xdrive9 xdrive10 xdrive11 xdrive12 xdrive13 xdrive14 xdrive15 xdrive16
+  let vds = -1
+  let vdsat = 0
+  let vds = @m.xdut.xamp.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]
+  let vdsat = @m.xdut.xamp.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  if vds - vdsat < margin
+    let margin = vds - vdsat
+    set worst = $device
+  end
+end
+let amp_saturation_mv = 1000*margin
+echo "amp_saturation_mv = $&amp_saturation_mv"
+echo "least amplifier margin in $worst"
+.endc
+
+.end

@@ -1,0 +1,169 @@
+# Supply bench deck tests on stand-in cells
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests check.tcl]
+set cases [file join $root tests cases supply]
+set work [file join $root build tests supply_benches]
+file delete -force $work
+file mkdir $work
+
+# Stop on a missing tool or deck
+if {[auto_execok ngspice] eq ""} {
+    puts "supply_benches: FAIL ngspice is not on PATH"
+    exit 1
+}
+foreach deck {iq load dropout psrr} {
+    if {![file readable [file join $root benches $deck.sp]]} {
+        puts "supply_benches: FAIL cannot read benches/$deck.sp"
+        exit 1
+    }
+}
+
+signoff_spiceinit $work
+
+# Run a deck on one stand-in: returns every printed figure as a dict
+# Extra lines go in just before .end, where signoff puts its own parameters.
+proc figures {deck name {extra {}}} {
+    global root cases work
+    set channel [open [file join $root benches $deck.sp]]
+    set lines [split [string trimright [read $channel]] \n]
+    close $channel
+    set run ${deck}_$name[expr {$extra eq {} ? {} : {_extra}}]
+    set path [file join $work $run.sp]
+    set channel [open $path w]
+    puts $channel [lindex $lines 0]
+    puts $channel ".include [file join $cases supply_$name.spice]"
+    puts $channel [join [lrange $lines 1 end-1] \n]
+    foreach line $extra {
+        puts $channel $line
+    }
+    puts $channel [lindex $lines end]
+    close $channel
+    catch {exec ngspice -b $path 2>@1} output
+    set channel [open [file join $work $run.log] w]
+    puts $channel $output
+    close $channel
+    return [printed_figures $output]
+}
+
+# Read a SPICE number with its scale suffix
+proc spice_number {text} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $text -> mantissa suffix]} {
+        error "not a number: $text"
+    }
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    set scale [expr {$suffix eq {} ? 1.0 : [dict get $scales [string tolower $suffix]]}]
+    return [expr {$mantissa * $scale}]
+}
+
+# Read a stand-in: the last word of each element line, and the params
+proc elements {name} {
+    global cases
+    set channel [open [file join $cases supply_$name.spice]]
+    set result {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\.param (\w+)=(\S+)$} $line -> key value]} {
+            dict set result $key [spice_number $value]
+        } elseif {[regexp {^([a-z]\w*) .* (\S+)$} $line -> element value]} {
+            dict set result $element [spice_number $value]
+        }
+    }
+    close $channel
+    return $result
+}
+
+# Work out every figure of a stand-in by formula, for a well select
+# VOUT is the Thevenin level behind rout, shared with the divider on sense.
+# The ripple path adds (x^2 + jx) / (1 + x^2) of vin to the reference.
+proc hand {name wellsel} {
+    set values [elements $name]
+    dict with values {}
+    set share [expr {$rdivider / ($rdivider + $rout)}]
+    set slope [expr {$eamp * $eref + $eline + $ewell * $wellsel}]
+    set level [expr {$eamp * $vbase}]
+    foreach {key vin load} {noload 1.8 0 full 1.8 5e-3 18 1.8 5e-3 155 1.55 5e-3} {
+        set vout($key) [expr {$share * ($level + $slope * $vin - $load * $rout)}]
+    }
+    set x [expr {2 * acos(-1) * 1e3 * $rhp * $chp}]
+    set real [expr {$x ** 2 / (1 + $x ** 2)}]
+    set imaginary [expr {$x / (1 + $x ** 2)}]
+    set reference [expr {hypot($eref + $eripple * $real, $eripple * $imaginary)}]
+    set output [expr {$share * hypot($slope + $eamp * $eripple * $real, $eamp * $eripple * $imaginary)}]
+    return [dict create \
+        iq_ua [expr {1e6 * ($vdd / $rsupply + $gwell * $wellsel * $vdd)}] \
+        vout_noload_v $vout(noload) \
+        vout_full_v $vout(full) \
+        regulation_mv [expr {1e3 * abs($vout(full) - $vout(noload))}] \
+        vout_18_v $vout(18) \
+        vout_155_v $vout(155) \
+        gate_155_v [expr {$egate * 1.55}] \
+        vout_shift_pct [expr {100 * abs($vout(155) - $vout(18)) / $vout(18)}] \
+        psrr_1k_db [expr {-20 * log10($output)}] \
+        vref_1k_db [expr {-20 * log10($reference)}]]
+}
+
+# List the figures of each deck
+set decks {iq {iq_ua} load {regulation_mv vout_noload_v vout_full_v}
+    dropout {vout_shift_pct vout_18_v vout_155_v gate_155_v} psrr {psrr_1k_db vref_1k_db}}
+
+# Compare every figure of every deck with the hand value
+proc compare {name wellsel {extra {}}} {
+    global decks printed
+    set expected [hand $name $wellsel]
+    foreach {deck names} $decks {
+        set result [figures $deck $name $extra]
+        foreach figure $names {
+            set value [pick $result $figure]
+            set want [dict get $expected $figure]
+            check "$name, wellsel $wellsel: $deck $figure $value, hand [format %.6g $want]" \
+                {$value ne {} && abs($value - $want) <= 1e-4 * abs($want)}
+            set printed($name,$wellsel,$figure) $value
+        }
+    }
+}
+
+# Compare the nominal stand-in and one whose load and line steps raise VOUT
+puts "nominal and rising"
+compare nominal 1
+compare rising 1
+foreach {name sign} {nominal -1 rising 1} {
+    set word [expr {$sign > 0 ? "raises" : "lowers"}]
+    set step [expr {1e3 * ($printed($name,1,vout_full_v) - $printed($name,1,vout_noload_v))}]
+    check "$name: the load $word VOUT ([format %.4g $step] mV) and regulation_mv is $printed($name,1,regulation_mv)" \
+        {$step * $sign > 0 && $printed($name,1,regulation_mv) > 0}
+    set step [expr {1e3 * ($printed($name,1,vout_155_v) - $printed($name,1,vout_18_v))}]
+    check "$name: VIN 1.55 V $word VOUT ([format %.4g $step] mV) and vout_shift_pct is $printed($name,1,vout_shift_pct)" \
+        {$step * $sign > 0 && $printed($name,1,vout_shift_pct) > 0}
+}
+
+# Check each figure just past its row
+puts "past the rows"
+foreach {name figure limit side} {iq_past iq_ua 60 above regulation_past regulation_mv 4 above
+        psrr_past psrr_1k_db 40 below shift_past vout_shift_pct 1 above} {
+    compare $name 1
+    set value $printed($name,1,$figure)
+    check "$name prints $figure $value, $side the row's $limit" \
+        {$value ne {} && ($side eq "above" ? $value > $limit : $value < $limit)}
+}
+
+# Show that the deck's wellsel parameter reaches the pin
+puts "well select"
+compare well 1
+compare well 0 [list ".param wellsel=0"]
+foreach figure {iq_ua vout_18_v psrr_1k_db} {
+    set high $printed(well,1,$figure)
+    set low $printed(well,0,$figure)
+    check "well: $figure is $high with wellsel 1 and $low with wellsel 0" {$high ne {} && $low ne {} && $high != $low}
+}
+
+# Check that a broken cell, or a point outside the rails, prints nothing
+puts "broken cells"
+foreach name {misnamed garbled outside} {
+    foreach {deck names} $decks {
+        set result [figures $deck $name]
+        check "$name: $deck prints no figure" {[dict size $result] == 0}
+    }
+}
+
+puts "supply bench tests: $failures of $count failed"
+exit [expr {$failures ? 1 : 0}]
