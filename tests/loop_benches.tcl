@@ -17,16 +17,17 @@ signoff_spiceinit $work
 
 # Run a deck on one stand-in: returns every printed figure as a dict
 # A load goes in as a .param after the deck's own, where signoff puts a row's.
+# A stand-in of another folder goes in as its path.
 proc figures {deck name {load {}}} {
     global root cases work
     set channel [open [file join $root $deck]]
     set lines [split [string trimright [read $channel]] \n]
     close $channel
-    set run [file rootname [file tail $deck]]_$name[expr {$load eq {} ? {} : "_$load"}]
+    set run [file rootname [file tail $deck]]_[file rootname [file tail $name]][expr {$load eq {} ? {} : "_$load"}]
     set path [file join $work $run.sp]
     set channel [open $path w]
     puts $channel [lindex $lines 0]
-    puts $channel ".include [file join $cases $name.spice]"
+    puts $channel ".include [file join $cases [expr {[file extension $name] eq {} ? "$name.spice" : $name}]]"
     puts $channel [join [lrange $lines 1 end-1] \n]
     if {$load ne {}} {
         puts $channel ".param iload=$load"
@@ -298,6 +299,23 @@ foreach {name figure} {up_slow gate_slew_up_v_per_us down_slow gate_slew_down_v_
 foreach name {stuck misnamed garbled} {
     set result [figures benches/slew.sp slew_$name]
     check "$name prints no slew" {[pick $result gate_slew_up_v_per_us] eq {} && [pick $result gate_slew_down_v_per_us] eq {}}
+}
+
+# Check that a divider tap outside the rails voids both decks: each solves
+# three times, by source stepping, by transient and by gmin stepping, then
+# prints nothing
+puts "outside the rails"
+set outside [file join $root tests cases supply supply_outside.spice]
+foreach {deck figure} {benches/loop.sp phase_margin_deg benches/slew.sp gate_slew_up_v_per_us} {
+    set result [figures $deck $outside 1e-3]
+    set channel [open [file join $work [file rootname [file tail $deck]]_supply_outside_1e-3.log]]
+    set log [read $channel]
+    close $channel
+    set solves [regexp -all {No. of Data Rows : 1\n} $log]
+    set transients [regexp -all {Transient op started} $log]
+    set gmin [regexp -all {Starting dynamic gmin stepping} $log]
+    check "outside: $deck prints no figure and gives up after $solves solves, one by transient ($transients), one by gmin stepping ($gmin)" \
+        {[dict size $result] == 0 && $solves == 3 && $transients == 1 && $gmin == 1 && [string match "*no operating point with the divider*" $log]}
 }
 
 puts "loop bench tests: $failures of $count failed"

@@ -57,11 +57,13 @@ foreach name {params} {
 }
 incr failures [tcltest original tests/original.tcl]
 incr failures [tcltest trim_range studies/trim_range/test_trim_range.tcl]
+incr failures [tcltest divider_points studies/divider_points/test_divider_points.tcl]
 incr failures [tcltest centroid tests/centroid.tcl]
 incr failures [tcltest benches tests/benches.tcl]
 incr failures [tcltest vref_op tests/vref_op.tcl]
 incr failures [tcltest supply_benches tests/supply_benches.tcl]
 incr failures [tcltest loop_benches tests/loop_benches.tcl]
 incr failures [tcltest amp_saturation tests/amp_saturation.tcl]
+incr failures [tcltest solve_nodes tests/solve_nodes.tcl]
 puts [expr {$failures ? "own tests: $failures failed" : "own tests: passed"}]
 exit [expr {$failures ? 1 : 0}]

@@ -165,5 +165,20 @@ foreach name {misnamed garbled outside} {
     }
 }
 
+# Check that a point outside the rails is solved three times, each on the
+# circuit loaded afresh, by source stepping, by transient and by gmin
+# stepping, before the deck gives up
+foreach {deck names} $decks {
+    set channel [open [file join $work ${deck}_outside.log]]
+    set log [read $channel]
+    close $channel
+    set solves [regexp -all {No. of Data Rows : 1\n} $log]
+    set transients [regexp -all {Transient op started} $log]
+    set gmin [regexp -all {Starting dynamic gmin stepping} $log]
+    set loads [regexp -all {Reset re-loads circuit} $log]
+    check "outside: $deck gives up after $solves solves, one by transient ($transients), one by gmin stepping ($gmin), $loads loads" \
+        {$solves == 3 && $transients == 1 && $gmin == 1 && $loads == 3 && [string match "*no operating point with the divider*" $log]}
+}
+
 puts "supply bench tests: $failures of $count failed"
 exit [expr {$failures ? 1 : 0}]
