@@ -26,7 +26,7 @@ Findings on the plan
      - Compensating at the gate node needs about 290 pF for a 300 Hz dominant pole, because the node is about 1.85 Mohm. A 10 pF capacitor instead crosses over at 2.2 MHz, next to the output pole at 50 uA, for about 17 degrees of phase margin, and the large capacitor slews the gate at only 2.5 to 7 mV/us.
      - high
      - The second stage is Miller-compensated with a few pF and a nulling resistor. The crossover stays near 300 kHz and below half the output pole at every load, bleeder alone included. The gate must slew at 0.2 V/us or more, the 1 kHz loop-gain target is 49.5 dB, and the loop bench prints the no-load margin as its own figure.
-     - ``buttile:cell:erramp``, ``supply:spec:phase_margin``, ``supply:spec:psrr_1k``, ``buttile:fault:mim_quarter``
+     - ``benches/loop.sp`` prints the margin, the crossover, the DC and 1 kHz loop gains and the bleeder-alone margin at every point of the phase_margin row, and ``benches/slew.sp`` the gate slew both ways. On the schematic ``signoff run signoff/supply.toml`` gives 76.37 to 85.83 deg over 56 points, crossovers of 191 to 359 kHz, at least 64.05 deg with the bleeder alone (own row phase_margin_bleeder) and gate slews of at least 0.209 V/us up and 0.227 V/us down (own rows gate_slew_up and gate_slew_down, sf_res_high), with a 3.64 pF MIM Miller capacitor and a nulling resistor (doc/supply.rst, Loop). The 1 kHz loop gain is 44 to 51 dB, below the 49.5 dB target at most points, and 39.3 dB at fs_res_low, 5 mA and 1.55 V, where code 16 leaves the pass device 0.26 V; psrr_1k misses only there (38.48 dB, 47 dB at the code that gives 1.2 V). The rows wait in ``supply:spec:phase_margin``, ``supply:spec:psrr_1k`` and the own rows' pending entries for the layout, and ``buttile:cell:erramp`` and ``buttile:fault:mim_quarter`` stay open.
    * - 3
      - With taps 16 and 17 shorted, codes 16 and 17 give the same output and the range shrinks by 0.6 %. Every case still trims to within half a step. The trimmed_output row cannot catch the fault, and the binary search and the exhaustive sweep can choose different codes of the tied pair.
      - high
@@ -36,7 +36,7 @@ Findings on the plan
      - Probes on libs.tech/ngspice give a native gate of 1.442 V (sf) to 1.615 V (fs) at 200 um and 5 mA, about 0.2 V above libs.tech/combined, the model set that signoff simulates. The plan did not name its model set, and its 60 mV figure for the quarter-width fault was wrong on either set.
      - medium
      - The plan names libs.tech/combined and tabulates the native at 600 and 150 um, at 27 and -20 degC and with the p-well at gnd. At 600 um the gate needs at most 1.283 V (fs, -20 degC). The corner-crossing run repeats the dropout bench once on libs.tech/ngspice and records the difference.
-     - ``studies/passdev_headroom`` reproduces every figure of that table on libs.tech/combined. ``buttile:cell:passdev``, ``supply:spec:vin_low_output``, ``supply:spec:vin_low_output_well_ground``, ``buttile:crossings``
+     - ``studies/passdev_headroom`` reproduces every figure of that table on libs.tech/combined. ``benches/dropout.sp`` runs the block at VIN 1.55 V and 5 mA on libs.tech/combined and prints vout_shift_pct, the gate voltage and the amplifier's least saturation margin: at code 16 the shift is at most 0.0798 % and the gate at most 1.403 V (fs_res_low, -20 degC, where VOUT sits at 1.30 V untrimmed), and with the p-well at gnd the shift is 0.230 % (``signoff run signoff/supply.toml``). The repeat on libs.tech/ngspice is not run yet. ``buttile:cell:passdev``, ``supply:spec:vin_low_output``, ``buttile:stretch:vin_low_output_well_ground``, ``buttile:crossings``
    * - 5
      - In a 32-tap string of one unit per segment, each segment's centroid is its own unit. As one group a correct string fails the centroid check, and one by one the check passes trivially, even for a tiler patched to scramble the order.
      - medium
@@ -46,7 +46,7 @@ Findings on the plan
      - A 0 to 5 mA step in 1 us asks the gate to rise about 0.3 V while 102 pF holds 5 mA for only 1.2 ns per 60 mV. A gate-dominant 300 kHz loop dips 0.1 to 0.25 V against 60 mV, and charging the gate at start-up takes about 200 us against 50 us.
      - medium (stretch rows)
      - Miller compensation (finding 2) lets the gate slew at the first-stage tail current over a few pF. A load-tracking second-stage bias or a pull-up boost on large errors is added once the binding rows are met. Until then both rows are printed with their figures.
-     - ``supply:spec:load_step_undershoot``, ``supply:spec:startup_time``
+     - ``benches/slew.sp`` prints the gate slew both ways, held at 0.2 V/us by the own rows gate_slew_up and gate_slew_down: at least 0.209 and 0.227 V/us (sf_res_high), 0.286 and 0.314 V/us at tt. The step and start-up benches come with the next issue, so ``buttile:stretch:load_step_undershoot`` and ``buttile:stretch:startup_time`` stay open.
    * - 7
      - VOUT goes as the inverse of the resistance below the tap, so the steps and the two ends of the range differ. A fixed 3.6 mV residual misjudges both ends, and a planted -9.1 % error still trims.
      - low
@@ -100,7 +100,7 @@ One reviewer read the requirements, the corrected plan and the three work items 
    * - An nfet_01v8_lvt MOS capacitor as the Miller capacitor gives about 2 % of its inversion capacitance at VIN 1.55 V and 5 mA, where the gate node and the first-stage output sit within 0.08 V of each other, and about 80 % at VIN 1.95 V with no load. The crossover then moves about thirtyfold.
      - high
      - The Miller capacitor is a cap_mim_m3_1 beside the output array, and the loop bench prints the crossover at every point of the phase_margin row.
-     - ``buttile:cell:erramp``, ``supply:spec:phase_margin``
+     - ``netlist/erramp.spice`` uses two cap_mim_m3_1 of 30 um by 30 um (3.64 pF). ``benches/loop.sp`` prints ``crossover_hz`` at all 56 points of the phase_margin row, 190.8 kHz (sf_res_high, 5 mA, 1.55 V) to 359.4 kHz (fs_res_low, 200 uA, 1.95 V), and at tt 248 to 269 kHz at every load and supply end (doc/supply.rst, Loop; ``signoff run signoff/supply.toml``). ``buttile:cell:erramp`` and ``supply:spec:phase_margin`` wait for the layout.
    * - Pending rows for cells, layouts and faults not yet built name no check of signoff/supply.toml, so signoff stops with SIGNOFF ERROR once that file exists, and refuses a row under which nothing fails.
      - high
      - Those rows stand under ``buttile:*`` (``buttile:cell:NAME``, ``buttile:layout``, ``buttile:fault:NAME``), and under ``supply:*`` stand only rows of the specification whose bench or layout is missing. Stretch rows fail nothing, so they stand as ``buttile:stretch:NAME`` until they are measured on the layout.
@@ -165,3 +165,38 @@ The mend above changed the reference's circuit, so one reviewer was given only t
      - medium
      - nfet clamps on both resistor nodes bound them from below, as the pfet clamps bound them from above.
      - 930 sample runs of the vref bench and 2700 of the device bench over the fifteen crossings, with no false point (doc/vref.rst, Simulation hazard).
+
+Probe of the regulator schematic
+--------------------------------
+
+The regulator's schematic was run beyond its rows before it landed. The cases below were shown, and each names the run and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - After a checked operating point, ngspice solves again for each ac or tran analysis, and that second solve settled on a false point at tt, 1.95 V and 200 uA (taps at 20 to 48 V, vout 0.33 V). The loop bench printed no phase margin there or at fs, 1.95 V and 1 mA, and 4 of 210 PSRR sample runs read about 0 dB.
+     - high
+     - Every solve and every analysis runs on the circuit loaded afresh by ``reset``, with its alters and the method that passed; a fresh solve repeats exactly.
+     - ``signoff run signoff/supply.toml`` gives every figure at every corner point; the mismatch probe in doc/supply.rst repeats the sample runs. ``tests/supply_benches.tcl`` and ``tests/loop_benches.tcl`` count the three fresh solves on a tap outside the rails, and ``tests/solve_nodes.tcl`` checks the node lists.
+   * - The res_xhigh_po model lets ngspice settle on false DC points in the divider. studies/divider_points still finds 11 single false sweep points over seven corners; clamps, nodesets, a larger iteration limit and more source steps did not remove them.
+     - medium
+     - None yet beyond the parallel segments and the checked, repeated solves, which make a bench that finds no good point print nothing rather than a false figure.
+     - ``buttile:solver``; studies/divider_points exits with an error while false points remain.
+   * - At trim code 16, fs_res_low and VIN 1.55 V, psrr_1k reads 38.48 dB against 40 dB, because VOUT sits at 1.295 V and the pass device keeps 0.26 V.
+     - medium
+     - None in the circuit: the same deck at the code that gives 1.204 V reads 46.96 dB. The psrr bench takes the trimmed code once the trim search exists.
+     - ``supply:spec:psrr_1k`` (a listed miss with its best figure), doc/supply.rst (PSRR and the trim code).
+   * - The gate slews up at 0.209 V/us at sf_res_high, 4.5 % above the 0.2 V/us row. A third tail unit gives 0.32 V/us but a crossover of 385 kHz and 55.6 deg with the bleeder alone.
+     - low
+     - Kept at two tail units, since the loop's margins matter more than a slew figure that only serves the stretch rows.
+     - own rows gate_slew_up and gate_slew_down; the mismatch probe in doc/supply.rst.
+   * - With the p-well at gnd at fs_res_low and 27 degC, the amplifier's least margin is -6.5 mV at code 16 (gate 1.440 V), so a drive unit leaves saturation in the stretch row's case.
+     - low
+     - None yet; the trimmed code lowers the gate there, and the stretch row's case is not an own row.
+     - doc/supply.rst (Results); ``buttile:stretch:vin_low_output_well_ground``.
+

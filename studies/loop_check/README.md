@@ -24,14 +24,14 @@ The stand-in (tests/cases/loop/loop_nominal.spice) has a loop gain that can be w
 
 ## Results
 
-The figures below come from `tclsh studies/loop_check/run_check.tcl`, with the logs of each run read for the digits that the script rounds. The block figures are from the schematic netlists as they stood when the run was made. Because the regulator is still being designed, you should run the script again after every change to it.
+The figures below come from `tclsh studies/loop_check/run_check.tcl`, with the logs of each run read for the digits that the script rounds. The block figures are from the schematic netlists as they stood when the run was made, and from the loop bench that runs every analysis on the circuit loaded afresh. Before that change the probe gave 84.328 deg and 261.25 kHz at the same point. Because the regulator is still being designed, you should run the script again after every change to it.
 
 | circuit | method | phase margin | crossover |
 |---|---|---|---|
 | stand-in loop_nominal | hand formula | 60.020 deg | 8657.05 Hz |
 | stand-in loop_nominal | Tian probe (loop.sp) | 60.020 deg | 8657.01 Hz |
 | stand-in loop_nominal | broken loop (loop_break.sp) | 60.019 deg | 8657.58 Hz |
-| supply | Tian probe (loop.sp) | 84.328 deg | 261.25 kHz |
+| supply | Tian probe (loop.sp) | 84.329 deg | 261.24 kHz |
 | supply | broken loop (loop_break.sp) | 84.328 deg | 261.27 kHz |
 
 On the block the two methods agree to within 0.001 deg and 0.01 %, and the probe found a single crossing. The same point run through signoff gives the probe's figures again:
@@ -40,4 +40,4 @@ On the block the two methods agree to within 0.001 deg and 0.01 %, and the probe
 signoff sim signoff/supply.toml loop --schematic --corner tt --at vdd=1.8 --at iload=1e-3
 ```
 
-This printed phase_margin_deg 84.328 and crossover_hz 2.6125e+05. The command needs the loop bench listed in signoff/supply.toml.
+This printed phase_margin_deg 84.329 and crossover_hz 2.6124e+05. The command needs the loop bench listed in signoff/supply.toml.
