@@ -17,20 +17,7 @@ signoff_spiceinit $work
 # Run a deck on one stand-in: returns every printed figure as a dict
 proc figures {deck name} {
     global root cases work
-    set channel [open [file join $root benches $deck.sp]]
-    set lines [split [read $channel] \n]
-    close $channel
-    set path [file join $work $name.sp]
-    set channel [open $path w]
-    puts $channel [lindex $lines 0]
-    puts $channel ".include [file join $cases $name.spice]"
-    puts $channel [join [lrange $lines 1 end] \n]
-    close $channel
-    catch {exec ngspice -b $path 2>@1} output
-    set channel [open [file join $work $name.log] w]
-    puts $channel $output
-    close $channel
-    return [printed_figures $output]
+    deck_figures [file join $root benches $deck.sp] $work $name [list ".include [file join $cases $name.spice]"] {}
 }
 
 # Run a deck on one stand-in: returns the printed figure, or {} with none
@@ -97,16 +84,6 @@ set figure [run cout cout_short cap_pf]
 check "short prints $figure pF, under the row's 100 pF" {$figure ne {} && $figure < 100}
 set figure [run cout cout_misnamed cap_pf]
 check "misnamed prints no figure" {$figure eq {}}
-
-# Read a SPICE number with its scale suffix
-proc spice_number {text} {
-    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $text -> mantissa suffix]} {
-        error "not a number: $text"
-    }
-    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
-    set scale [expr {$suffix eq {} ? 1.0 : [dict get $scales [string tolower $suffix]]}]
-    return [expr {$mantissa * $scale}]
-}
 
 # Read a reference stand-in: element values, tc1 and tc2, and the params
 proc elements {name} {

@@ -59,3 +59,35 @@ proc printed_figures {output} {
 proc pick {result figure} {
     expr {[dict exists $result $figure] ? [dict get $result $figure] : {}}
 }
+
+# Read a SPICE number with its scale suffix
+proc spice_number {text} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $text -> mantissa suffix]} {
+        error "not a number: $text"
+    }
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    set scale [expr {$suffix eq {} ? 1.0 : [dict get $scales [string tolower $suffix]]}]
+    return [expr {$mantissa * $scale}]
+}
+
+# Run a deck with lines put after its title and before its last line, where
+# signoff puts its header and its parameters: writes NAME.sp and NAME.log in
+# a folder and returns every printed figure as a dict
+proc deck_figures {deck folder name ahead after} {
+    set channel [open $deck]
+    set lines [split [string trimright [read $channel]] \n]
+    close $channel
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts $channel [lindex $lines 0]
+    puts $channel [join $ahead \n]
+    puts $channel [join [lrange $lines 1 end-1] \n]
+    puts $channel [join $after \n]
+    puts $channel [lindex $lines end]
+    close $channel
+    catch {exec ngspice -b $path 2>@1} output
+    set channel [open [file join $folder $name.log] w]
+    puts $channel $output
+    close $channel
+    return [printed_figures $output]
+}

@@ -20,35 +20,9 @@ signoff_spiceinit $work
 # A stand-in of another folder goes in as its path.
 proc figures {deck name {load {}}} {
     global root cases work
-    set channel [open [file join $root $deck]]
-    set lines [split [string trimright [read $channel]] \n]
-    close $channel
     set run [file rootname [file tail $deck]]_[file rootname [file tail $name]][expr {$load eq {} ? {} : "_$load"}]
-    set path [file join $work $run.sp]
-    set channel [open $path w]
-    puts $channel [lindex $lines 0]
-    puts $channel ".include [file join $cases [expr {[file extension $name] eq {} ? "$name.spice" : $name}]]"
-    puts $channel [join [lrange $lines 1 end-1] \n]
-    if {$load ne {}} {
-        puts $channel ".param iload=$load"
-    }
-    puts $channel [lindex $lines end]
-    close $channel
-    catch {exec ngspice -b $path 2>@1} output
-    set channel [open [file join $work $run.log] w]
-    puts $channel $output
-    close $channel
-    return [printed_figures $output]
-}
-
-# Read a SPICE number with its scale suffix
-proc spice_number {text} {
-    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $text -> mantissa suffix]} {
-        error "not a number: $text"
-    }
-    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
-    set scale [expr {$suffix eq {} ? 1.0 : [dict get $scales [string tolower $suffix]]}]
-    return [expr {$mantissa * $scale}]
+    set include ".include [file join $cases [expr {[file extension $name] eq {} ? "$name.spice" : $name}]]"
+    deck_figures [file join $root $deck] $work $run [list $include] [expr {$load eq {} ? {} : [list ".param iload=$load"]}]
 }
 
 # Read a stand-in: element values by name, the pass stage's is and vt, and

@@ -25,35 +25,8 @@ signoff_spiceinit $work
 # Extra lines go in just before .end, where signoff puts its own parameters.
 proc figures {deck name {extra {}}} {
     global root cases work
-    set channel [open [file join $root benches $deck.sp]]
-    set lines [split [string trimright [read $channel]] \n]
-    close $channel
     set run ${deck}_$name[expr {$extra eq {} ? {} : {_extra}}]
-    set path [file join $work $run.sp]
-    set channel [open $path w]
-    puts $channel [lindex $lines 0]
-    puts $channel ".include [file join $cases supply_$name.spice]"
-    puts $channel [join [lrange $lines 1 end-1] \n]
-    foreach line $extra {
-        puts $channel $line
-    }
-    puts $channel [lindex $lines end]
-    close $channel
-    catch {exec ngspice -b $path 2>@1} output
-    set channel [open [file join $work $run.log] w]
-    puts $channel $output
-    close $channel
-    return [printed_figures $output]
-}
-
-# Read a SPICE number with its scale suffix
-proc spice_number {text} {
-    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $text -> mantissa suffix]} {
-        error "not a number: $text"
-    }
-    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
-    set scale [expr {$suffix eq {} ? 1.0 : [dict get $scales [string tolower $suffix]]}]
-    return [expr {$mantissa * $scale}]
+    deck_figures [file join $root benches $deck.sp] $work $run [list ".include [file join $cases supply_$name.spice]"] $extra
 }
 
 # Read a stand-in: the last word of each element line, and the params

@@ -16,22 +16,7 @@ signoff_spiceinit $work
 # Run a deck with lines put ahead of its body and after it: returns the figures
 proc run {deck name ahead after} {
     global root work
-    set channel [open [file join $root $deck]]
-    set lines [split [string trimright [read $channel]] \n]
-    close $channel
-    set path [file join $work $name.sp]
-    set channel [open $path w]
-    puts $channel [lindex $lines 0]
-    puts $channel [join $ahead \n]
-    puts $channel [join [lrange $lines 1 end-1] \n]
-    puts $channel [join $after \n]
-    puts $channel [lindex $lines end]
-    close $channel
-    catch {exec ngspice -b $path 2>@1} output
-    set channel [open [file join $work $name.log] w]
-    puts $channel $output
-    close $channel
-    return [printed_figures $output]
+    deck_figures [file join $root $deck] $work $name $ahead $after
 }
 
 # Set up the stand-in and the block at tt, VIN 1.8 V and 1 mA
