@@ -1,0 +1,544 @@
+Regulator
+=========
+
+The regulator closes a loop around the reference (doc/vref.rst) and gives the wake-up receiver its 1.2 V supply. It follows the regulator of "A Cryogenic Voltage Regulator with Integrated Voltage Reference in 22 nm FDSOI Technology" (Section III and Fig. 6): level-shifting source followers in front of a differential first stage, a second stage that drives the gate of an NMOS pass device, and a resistive feedback divider. Four cells make it up, each a hand-written schematic listed in ``signoff/supply.toml`` with ``layout = ""``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 54
+
+   * - Cell
+     - Netlist
+     - Contents
+   * - erramp
+     - ``netlist/erramp.spice``
+     - followers, first stage with resistive common-mode feedback, second stage, Miller capacitor and nulling resistor
+   * - passdev
+     - ``netlist/passdev.spice``
+     - native pass device, p-well select, 15 uA bleeder
+   * - divider
+     - ``netlist/divider.spice``
+     - top and bottom resistors, 31-segment string with 32 taps, five-level switch tree, five inverters; typed out by ``tools/divider_netlist.tcl``
+   * - cout
+     - ``netlist/cout.spice``
+     - 56 cap_mim_m3_1 units of 30 um by 30 um, 101.8 pF at tt
+   * - supply
+     - ``netlist/supply.spice``
+     - the whole block: vref, erramp, passdev, divider and cout
+
+No layout is drawn yet, and the trim search is not built, so every bench holds trim code 16 (trim4 high, the others low). Code 16 gives 1.2 V only where the reference sits at its tt level, which matters for the figures at the crossed corners below.
+
+Circuit
+-------
+
+The operating figures in this section and in the device tables come from an ngspice operating point of ``netlist/supply.spice`` at tt, 27 degC, VIN 1.8 V and 1 mA of load, on libs.tech/combined with signoff's ngspice start-up settings, run outside signoff.
+
+Error amplifier
+~~~~~~~~~~~~~~~
+
+vref (596 mV at tt) and the feedback node fb are too low for an NMOS pair at VIN 1.55 V, so each goes through a pfet source follower that lifts it by about 0.38 V (``ref_shift`` and ``fb_shift``, 0.978 V). Each follower is eight W 2 um, L 1 um units (the tiler's pfet unit) in weak inversion, 0.100 uA each, with the body at the follower's own source. A body at vin would add about 0.1 V to the shift, which the input chain cannot afford at VIN 1.55 V. Each follower is fed by one pfet_01v8_lvt of W 4 um and L 4 um (``xshift_refsrc``, ``xshift_fbsrc``, 0.80 uA) from ``pbias``. ``pbias`` is a W 4 um, L 4 um pfet diode fed by one nfet unit (``xbias_sink``) on the reference's ``nbias``.
+
+The first stage is a pair of two nfet units a side (``xpair_ref1`` and 2, ``xpair_fb1`` and 2, 0.33 uA each) over a tail of two nfet units on ``nbias`` (1.32 uA). Each side has four W 4 um, L 4 um pfet loads whose gates sit on ``cm``, the midpoint of two res_xhigh_po_0p35 bodies of L 272 um (about 2 Mohm each) between the two outputs. The resistors set the common mode of ``first`` and ``first_b`` at the loads' gate voltage, 1.30 V at tt, and leave the differential gain to the pair's gm and the resistors.
+
+The second stage is sixteen W 4 um, L 4 um pfets (``xdrive1`` to 16) with their gates on ``first``, and a sink of four nfet units on ``nbias`` cascoded by four nfet units whose gate is ``ref_shift`` (``xsink_casc1`` to 4). The drive units equal the load units, so at balance the sixteen carry four times the tail current, 2.61 uA, which the four sink copies take. A cascode of ``xbias_sink`` from the same ``ref_shift`` closed a bias loop through ``pbias`` that ngspice's gmin stepping could not solve, so that copy is plain and runs about 20 % above the others; it only sets the followers' current.
+
+The Miller capacitor is two cap_mim_m3_1 of 30 um by 30 um (``xmiller1`` and 2, 3.64 pF together) from the gate node to ``comp``, and the nulling resistor ``xnull`` (res_xhigh_po_0p35, L 5.5 um) joins ``comp`` to ``first``. A MOS capacitor could not serve here: at VIN 1.55 V and 5 mA the gate node and ``first`` sit within 0.1 V of each other.
+
+The amplifier draws 6.3 uA at tt and 1.8 V: 0.80 uA in ``pbias``, 1.60 uA in the followers, 1.32 uA in the tail and 2.61 uA in the second stage, against a budget of 18 uA.
+
+Pass device and bleeder
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The pass device ``xpass`` is a native nfet_03v3_nvt of 60 fingers of W 10 um and L 0.5 um, written as m=60 on the kit device, because with nf ngspice 45 bins the model on the total width and finds no bin for 600 um. Its p-well is the net ``pwell``. When ``wellsel`` is high a pfet (``xwell_source``, W 0.42 um, L 0.35 um) ties it to vout, and when low an nfet (``xwell_ground``, W 0.42 um, L 0.15 um) ties it to gnd, with an inverter on vin for the complement. The deep n-well that isolates the p-well is drawn only in the layout, so nothing is tied for it here. Nineteen nfet units on ``nbias`` (``xbleed1`` to 19) sink 15.25 uA from vout at tt, 12.3 to 19.3 uA over the corners from -20 to 85 degC. At 1 mA the pass device's gate sits at 1.039 V, 0.16 V below vout.
+
+Divider
+~~~~~~~
+
+A top resistor (one res_xhigh_po_0p69, L 120.50 um) runs from sense to tap 31, a string of 31 equal segments runs down to tap 0, and a bottom resistor (L 117.55 um) runs from tap 0 to gnd, 0.85 Mohm in all. Each segment is two res_xhigh_po_2p85 units of L 8.88 um in parallel, about 3.2 kohm. A five-level tree of 62 nfet switches (W 0.42 um, L 0.15 um) connects the tap chosen by trim4 to trim0 to fb, and five inverters on vin make the complements. VOUT falls as the code rises. At code 16 and tt fb is 0.595771 V with sense at 1.2 V, the ratio of the trim range study (studies/trim_range) to within 0.001 %. The fb node sees about 231 kohm and 198 fF, a pole at 3.47 MHz (studies/divider_points, Impedance at fb).
+
+The plan drew each segment as two half units in series. That form reached false DC points more often than the parallel form (studies/divider_points), so the generator writes the parallel form. Its unit, L 8.88 um, is not an existing leaf, and the layout step must draw it (``buttile:cell:divider``).
+
+Output capacitor
+~~~~~~~~~~~~~~~~
+
+``netlist/cout.spice`` is 56 cap_mim_m3_1 units of 30 um by 30 um, each its own instance, 101.8 pF at tt. buttile::mimarray already builds the same 7 by 8 array as gallery_cout.
+
+Simulation hazard
+-----------------
+
+The res_xhigh_po model's resistance falls to zero and then turns negative some tens of volts across a body, beyond which it runs in a constant-current regime. The divider's string is long and lightly loaded, and ngspice can settle there on a false DC point: taps at tens of volts, ``cm`` near 1e8 V, vout near vin or near 0.3 V. studies/divider_points sweeps the divider alone over seven corners and still finds 11 single false sweep points, none of them at a fresh operating point, and exits with an error. Clamps on the taps, nodesets, a larger iteration limit and 200 source steps were tried on the block and did not remove the false points. A transient of 20 us from zero was not yet settled (the PSRR read 5 dB off), and one of 1 ms was.
+
+Every regulator bench therefore solves by source stepping alone (``.options noopiter gminsteps=0``) and checks the point: vout, fb, the gate node, ``cm``, ``comp``, ``first``, ``first_b`` and all 32 taps must lie between 0.2 V below gnd and 0.2 V above vin. While a node lies outside, the bench solves again, first by a transient from zero whose state after 1 ms is taken as the point, then by gmin stepping. After three failed solves it prints a message and no figure, so signoff fails the run. Where a point came from the transient, signoff notes that the bench's operating point converged only by ngspice's transient fallback; the rail check is what the bench holds it to, and the 1 ms transient is 50 times the 20 us that left the PSRR 5 dB off. ``tests/solve_nodes.tcl`` checks that every node in each check list is a net of the netlists, since ngspice skips a test on a missing node with only a warning.
+
+ngspice solves the operating point again for each ac or tran analysis, and that second solve, starting from a solved state, can settle on a false point where a fresh solve does not. The first full signoff run with checked points showed it at two corner points of the loop bench: at tt, 1.95 V and 200 uA, the checked point was correct, and the next solve put the taps at 20 to 48 V and vout at 0.33 V, so the AC runs gave a loop gain of -240 dB and the bench printed no phase margin. On mismatch samples, 4 of 210 PSRR runs read about 0 dB in the same way. A fresh solve repeats exactly, so every solve and every analysis now runs on the circuit loaded afresh by ``reset``, with its alters and the solve method that passed, and gets the point that was checked. ``signoff run signoff/supply.toml`` after that change gave every figure at every corner point. The mismatch probe below repeats the sample runs.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Port
+     - Direction
+     - Function
+   * - vin
+     - supply
+     - 1.55 to 1.95 V
+   * - gnd
+     - ground
+     - ground and substrate
+   * - vout
+     - output
+     - 1.2 V once trimmed, 0 to 5 mA
+   * - sense
+     - input
+     - the divider's top, tied to vout at the load
+   * - trim0 to trim4
+     - input
+     - the trim code, logic levels on vin; VOUT falls as the code rises
+   * - wellsel
+     - input
+     - high ties the pass device's p-well to vout, low to gnd
+
+The reference's output ``vref`` and bias ``nbias`` are nets of ``supply`` (``xdut.vref`` in a bench), so benches can probe them.
+
+Devices
+-------
+
+Currents are at tt, 27 degC, VIN 1.8 V and 1 mA of load, from the operating point named under Circuit. Every transistor is written as the units that the layout will draw, repeated as instances, because ngspice picks a model bin by W and L.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 8 8 8 20
+
+   * - Devices
+     - Type
+     - W (um)
+     - L (um)
+     - Count
+     - Current each (uA)
+   * - xbias_sink
+     - nfet_01v8_lvt
+     - 2
+     - 1
+     - 1
+     - 0.796
+   * - xbias_diode, xshift_refsrc, xshift_fbsrc
+     - pfet_01v8_lvt
+     - 4
+     - 4
+     - 3
+     - 0.796, 0.801, 0.801
+   * - xshift_ref1 to 8, xshift_fb1 to 8
+     - pfet_01v8_lvt
+     - 2
+     - 1
+     - 16
+     - 0.100
+   * - xtail1, 2
+     - nfet_01v8_lvt
+     - 2
+     - 1
+     - 2
+     - 0.659
+   * - xpair_ref1, 2, xpair_fb1, 2
+     - nfet_01v8_lvt
+     - 2
+     - 1
+     - 4
+     - 0.329
+   * - xload1 to 4, xload_b1 to 4
+     - pfet_01v8_lvt
+     - 4
+     - 4
+     - 8
+     - 0.165
+   * - xdrive1 to 16
+     - pfet_01v8_lvt
+     - 4
+     - 4
+     - 16
+     - 0.163
+   * - xsink1 to 4, xsink_casc1 to 4
+     - nfet_01v8_lvt
+     - 2
+     - 1
+     - 8
+     - 0.653
+   * - xcmfb, xcmfb_b
+     - res_xhigh_po_0p35
+     - 0.35
+     - 272
+     - 2
+     -
+   * - xnull
+     - res_xhigh_po_0p35
+     - 0.35
+     - 5.5
+     - 1
+     -
+   * - xmiller1, 2
+     - cap_mim_m3_1
+     - 30
+     - 30
+     - 2
+     -
+   * - xpass
+     - nfet_03v3_nvt
+     - 10
+     - 0.5
+     - 60 (m)
+     - 1017 in all
+   * - xbleed1 to 19
+     - nfet_01v8_lvt
+     - 2
+     - 1
+     - 19
+     - 0.803
+   * - xwell_invp, xwell_source
+     - pfet_01v8_lvt
+     - 0.42
+     - 0.35
+     - 2
+     -
+   * - xwell_invn, xwell_ground
+     - nfet_01v8_lvt
+     - 0.42
+     - 0.15
+     - 2
+     -
+
+The units that the tiler has are the nfet and pfet units of W 2 um and L 1 um. The layout step needs new leaves for the W 4 um, L 4 um pfet, the res_xhigh_po_0p35 bodies of L 272 and 5.5 um, the res_xhigh_po_2p85 unit of L 8.88 um and the res_xhigh_po_0p69 bodies of L 120.50 and 117.55 um (``buttile:cell:erramp``, ``buttile:cell:divider``).
+
+Loop
+----
+
+The loop has one dominant pole, set by the Miller capacitor at ``first``, and the output pole of the pass device's source follower, which moves with the load. The output pole is the pass device's gm over the output capacitor. From the operating points at tt and 1.8 V:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 24 24
+
+   * - Load
+     - Pass current (uA)
+     - gm (mS)
+     - Output pole (MHz)
+   * - bleeder alone
+     - 16.7
+     - 0.411
+     - 0.64
+   * - 50 uA
+     - 66.7
+     - 1.58
+     - 2.5
+   * - 200 uA
+     - 217
+     - 4.78
+     - 7.5
+   * - 1 mA
+     - 1017
+     - 18.2
+     - 28
+   * - 5 mA
+     - 5018
+     - 54.2
+     - 85
+
+The crossover lies at 191 to 359 kHz over the corners. At tt it stays below half of the output pole even with the bleeder alone (269 kHz against 0.64 MHz), and the fb pole (3.47 MHz) lies well above it. The output pole at the other corners was not worked out; the bleeder-alone margin of at least 64 deg at every corner stands for it. A rough estimate from the pair alone, half the side's gm (7.55 uS) over the Miller capacitor times the divider ratio and the follower gain, gives about 160 kHz, while the bench gives 248 to 269 kHz at tt. The common-mode resistors account for most of the difference: ``first`` is held near still by the Miller capacitor, so ``first_b`` swings, ``cm`` follows at half its swing, and the loads on the ``first`` side return that as current, much as a mirror load would. The ``cm`` node carries the eight loads' gates (about 48 fF each) behind about 1 Mohm, which puts a pole near 0.4 MHz where this doubling fades. This estimate was not checked further, and the hand equations are still open (``buttile:handcalc``).
+
+``benches/loop.sp`` breaks the loop with a Tian probe between vout and sense and prints the phase margin at the worst 0 dB crossing, the crossover (the last fall through 0 dB), the loop gain at DC and at 1 kHz, and the margin with the bleeder as the only load. The figures at tt from ``signoff run signoff/supply.toml``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 16 18 14 14 14
+
+   * - Load
+     - VIN (V)
+     - Margin (deg)
+     - Crossover (kHz)
+     - DC gain (dB)
+     - 1 kHz gain (dB)
+     - Bleeder alone (deg)
+   * - 50 uA
+     - 1.55
+     - 79.5
+     - 253
+     - 60.9
+     - 47.9
+     - 66.4
+   * - 50 uA
+     - 1.95
+     - 78.9
+     - 269
+     - 62.7
+     - 48.4
+     - 64.8
+   * - 200 uA
+     - 1.55
+     - 83.1
+     - 252
+     - 60.5
+     - 47.8
+     - 66.4
+   * - 200 uA
+     - 1.95
+     - 82.8
+     - 269
+     - 62.6
+     - 48.4
+     - 64.8
+   * - 1 mA
+     - 1.55
+     - 84.5
+     - 248
+     - 59.4
+     - 47.6
+     - 66.4
+   * - 1 mA
+     - 1.95
+     - 84.3
+     - 266
+     - 62.4
+     - 48.3
+     - 64.8
+   * - 5 mA
+     - 1.55
+     - 84.8
+     - 250
+     - 56.7
+     - 47.4
+     - 66.4
+   * - 5 mA
+     - 1.95
+     - 84.7
+     - 259
+     - 62.0
+     - 48.1
+     - 64.8
+
+Over all 56 points of the phase_margin row (seven corners, four loads, two supplies) the margin is 76.37 to 85.83 deg, least at fs_res_low, 50 uA and 1.95 V, and the crossover is 190.8 kHz (sf_res_high, 5 mA, 1.55 V) to 359.4 kHz (fs_res_low, 200 uA, 1.95 V). The margin with the bleeder alone is 64.05 to 67.27 deg, least at ff and 1.95 V. The DC loop gain is 46 to 63 dB and the 1 kHz loop gain 44 to 51 dB everywhere except at fs_res_low, 5 mA and 1.55 V, where code 16 leaves vout at 1.295 V and the pass device 0.26 V of drain-source voltage: 39.7 and 39.3 dB there. The 1 kHz figure is under the plan's 49.5 dB target at most points; the PSRR row, which that target serves, is met everywhere but at that one point (Results).
+
+The Tian figure was checked by a second method at one point (tt, 1.8 V, 1 mA): ``studies/loop_check`` closes the loop at DC through a 1 GH inductor and breaks it for AC. The probe gave 84.329 deg at 261.24 kHz and the broken loop 84.328 deg at 261.27 kHz (``tclsh studies/loop_check/run_check.tcl``, on the benches that load the circuit afresh for every analysis), well inside the 3 deg and 10 % that the comparison allows.
+
+Benches
+-------
+
+Every bench runs at trim code 16, with the p-well at the source unless a row sets ``wellsel=0``, and says so in its comments. The trim search comes with the next issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - Deck
+     - Prints
+     - Rows
+   * - ``benches/iq.sp``
+     - ``iq_ua``, the VIN current at no load. The trim4 and wellsel pins follow vin through controlled sources, so the figure is the VIN pin alone.
+     - quiescent_current
+   * - ``benches/load.sp``
+     - vout at 0 and 5 mA and ``regulation_mv``, the magnitude of the difference
+     - load_regulation
+   * - ``benches/dropout.sp``
+     - vout at VIN 1.8 and 1.55 V at 5 mA, ``vout_shift_pct``, ``gate_155_v``, and ``amp_saturation_mv``, the least VDS over VDSAT of the amplifier's 58 transistors at VIN 1.55 V, with the device named
+     - vin_low_output, vin_low_output_well_ground (stretch), amp_saturation (own)
+   * - ``benches/psrr.sp``
+     - ``psrr_1k_db``, the rejection of VIN ripple at 1 kHz at 5 mA as a positive number, and ``vref_1k_db``
+     - psrr_1k
+   * - ``benches/loop.sp``
+     - ``phase_margin_deg``, ``crossover_hz``, ``loop_gain_dc_db``, ``loop_gain_1k_db``, ``bleeder_phase_margin_deg``
+     - phase_margin, phase_margin_bleeder (own)
+   * - ``benches/slew.sp``
+     - ``gate_slew_up_v_per_us`` and ``gate_slew_down_v_per_us``: sense is lifted 0.6 V above vout for 20 us and dropped back at 1 mA, and each slew is the slope of the gate between 20 and 80 % of its move
+     - gate_slew_up, gate_slew_down (own)
+
+The own rows of ``signoff/supply.toml``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 16 28
+
+   * - Row
+     - Figure
+     - Limit
+     - Where
+   * - phase_margin_bleeder
+     - loop.bleeder_phase_margin_deg
+     - at least 45 deg
+     - corners, 1.55 and 1.95 V, the four loads of phase_margin
+   * - amp_saturation
+     - dropout.amp_saturation_mv
+     - at least 20 mV
+     - corners at -20, 27 and 85 degC
+   * - gate_slew_up, gate_slew_down
+     - slew.gate_slew_up_v_per_us, slew.gate_slew_down_v_per_us
+     - at least 0.2 V/us
+     - corners
+   * - amp_saturation_mismatch
+     - dropout.amp_saturation_mv
+     - at least 20 mV
+     - 30 samples at fs_res_low, -20 degC
+   * - gate_slew_up_mismatch, gate_slew_down_mismatch
+     - slew.gate_slew_up_v_per_us, slew.gate_slew_down_v_per_us
+     - at least 0.2 V/us
+     - 30 samples at sf_res_high
+
+``tests/supply_benches.tcl`` and ``tests/loop_benches.tcl`` run every deck on stand-in cells whose figures can be worked out by hand, with cases just past each limit, worsts in both orders, misnamed and garbled cells, and a divider tap outside the rails, which must make each deck solve three times and print nothing. ``tests/amp_saturation.tcl`` checks the saturation figure against node voltages read at two points.
+
+Results
+-------
+
+The figures below come from ``signoff run signoff/supply.toml`` on the schematic, at trim code 16. The corners are the five of the specification and the two crossings with the resistor corner, fs_res_low and sf_res_high, at 27 degC and VIN 1.8 V unless the row sets other values. The whole run, with the three mismatch rows of the probe below, took 6 min 9 s on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 22 40
+
+   * - Row
+     - Limit
+     - Worst
+     - Where and range
+   * - quiescent_current
+     - at most 60 uA
+     - 39.68 uA
+     - fs_res_low; 24.70 (sf_res_high) to 39.68 uA, 30.88 uA at tt
+   * - load_regulation
+     - at most 4 mV
+     - 0.759 mV
+     - fs_res_low, 1.55 V; 0.198 to 0.759 mV
+   * - vin_low_output
+     - at most 1 %
+     - 0.0798 %
+     - fs_res_low; 0.0478 to 0.0798 %
+   * - psrr_1k
+     - at least 40 dB
+     - 38.48 dB, missed
+     - fs_res_low, 1.55 V; fs 1.55 V 42.82 dB, all others 44.79 to 49.37 dB
+   * - phase_margin
+     - at least 45 deg
+     - 76.37 deg
+     - fs_res_low, 50 uA, 1.95 V; 56 points up to 85.83 deg
+   * - phase_margin_bleeder
+     - at least 45 deg
+     - 64.05 deg
+     - ff, 1.95 V; up to 67.27 deg
+   * - amp_saturation
+     - at least 20 mV
+     - 43.9 mV
+     - fs_res_low, -20 degC, ``xdrive3``; 21 points up to 396.8 mV
+   * - gate_slew_up
+     - at least 0.2 V/us
+     - 0.209 V/us
+     - sf_res_high; 0.286 V/us at tt
+   * - gate_slew_down
+     - at least 0.2 V/us
+     - 0.227 V/us
+     - sf_res_high; 0.314 V/us at tt
+   * - vin_low_output_well_ground (stretch)
+     - at most 1 %
+     - 0.230 %
+     - fs_res_low with the p-well at gnd
+
+Each of these rows waits in ``signoff/pending`` for the block layout, and psrr_1k stands there as a miss. The gate slew up at sf_res_high is only 4.5 % above its row. A tail of three units instead of two gave 0.32 V/us there, but moved the crossover to 385 kHz and cut the bleeder's margin to 55.6 deg, so it was not adopted.
+
+With the p-well at gnd (the stretch row's case, 27 degC) the amplifier's least margin at fs_res_low is -6.5 mV and its gate reaches 1.440 V, so a drive unit leaves saturation there at code 16. That case is not an own row, and it is written down here as a weakness.
+
+PSRR and the trim code
+~~~~~~~~~~~~~~~~~~~~~~
+
+At fs_res_low the reference is about 7.8 % above its tt level, so code 16 puts vout at 1.295 V and leaves the pass device 0.26 V at VIN 1.55 V. The deck that signoff built for psrr at fs_res_low and 1.55 V was run outside signoff with signoff's start-up settings, once for each code from 16 to 31, with each trim pin driven from vin or held at 0 V. VOUT and the rejection went as follows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Code
+     - VOUT (V)
+     - psrr_1k_db
+   * - 16
+     - 1.2947
+     - 38.48
+   * - 20
+     - 1.2568
+     - 43.34
+   * - 24
+     - 1.2210
+     - 46.08
+   * - 26
+     - 1.2038
+     - 46.96
+   * - 27
+     - 1.1954
+     - 47.33
+   * - 31
+     - 1.1629
+     - 48.42
+
+The code that the trim search will pick there (26 or 27, closest to 1.2 V) gives about 47 dB, so the miss comes from the untrimmed code. The row stays a miss in ``signoff/pending`` with its figure of 38.48 dB until the trim search of the next issue drives the psrr bench.
+
+Amplifier at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The amplifier's tightest crossings are low VIN with the slow pfet, at -20 degC, where the gate must rise and the followers sit lowest. ``signoff run signoff/supply.toml`` runs the dropout bench at VIN 1.55 V and 5 mA at every corner at -20, 27 and 85 degC (the amp_saturation row), and the least margin at sf and -20 degC is 154.1 mV (``xpair_ref1``) and at ss and -20 degC 140.1 mV (``xdrive1``). No device left saturation, so the circuit was not changed for it. The least margin of the row, 43.9 mV, is at fs_res_low and -20 degC in ``xdrive3``, where code 16 asks the gate for 1.403 V.
+
+Mismatch probe
+~~~~~~~~~~~~~~
+
+The block was probed beyond its rows on 30 fixed-seed mismatch samples, with ``signoff sim signoff/supply.toml BENCH --schematic --samples 30`` and the corner and points below, at the worst nominal point of each bench and at tt. Every one of the 404 runs printed its figures. Between 1 and 5 runs of each set needed the transient solve after source stepping had settled outside the rails, and none needed gmin stepping.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 30 22
+
+   * - Bench
+     - Corner and points
+     - Samples (least to greatest)
+     - Against the row
+   * - psrr
+     - sf_res_high, 1.55 V
+     - 43.08 to 46.37 dB
+     - met
+   * - psrr
+     - tt, 1.55, 1.8 and 1.95 V
+     - 44.87 to 48.82 dB
+     - met
+   * - loop
+     - fs_res_low, 50 uA, 1.95 V
+     - margin 74.35 to 77.91 deg, bleeder alone 61.46 to 66.14 deg, crossover 297 to 418 kHz
+     - met
+   * - loop
+     - tt, 50 uA, 1.95 V
+     - margin 77.03 to 80.61 deg, bleeder alone 61.98 to 66.83 deg, crossover 219 to 318 kHz
+     - met
+   * - load
+     - tt, 1.55, 1.8 and 1.95 V
+     - 0.176 to 0.336 mV; VOUT 1.149 to 1.223 V at code 16
+     - met
+   * - iq
+     - fs_res_low
+     - 33.91 to 45.25 uA
+     - met
+   * - dropout
+     - fs_res_low, -20 degC
+     - amplifier margin 7.6 to 102.1 mV; shift 0.065 to 0.139 %
+     - 3 of 30 under 20 mV
+   * - slew
+     - sf_res_high
+     - up 0.164 to 0.257 V/us, down 0.182 to 0.278 V/us
+     - 8 (up) and 4 (down) of 30 under 0.2 V/us
+   * - slew
+     - tt
+     - up 0.227 to 0.348 V/us, down 0.254 to 0.380 V/us
+     - met
+
+Two cases fail, and each is now an own row on these samples (amp_saturation_mismatch, gate_slew_up_mismatch and gate_slew_down_mismatch in ``signoff/supply.toml``), listed in ``signoff/pending`` as misses. The three amplifier samples under 20 mV are all drive units in samples where the reference runs high and code 16 leaves VOUT at 1.32 to 1.33 V, so the gate must reach 1.41 to 1.43 V. The trim search should take about 0.12 V off the gate there, but that is not shown yet. The slew's sample sigma is 13 % of its mean. The tails mirror the reference's nbias diode with W 2 um, L 1 um units in weak inversion, where threshold mismatch moves a copy's current by roughly that much, so the spread comes from the bias mirror rather than the Miller capacitor. A third tail unit lifts the nominal slew to 0.32 V/us but breaks the plan's rule for the crossover (Results). A mirror in strong inversion is the change still to try. The PSRR runs that read about 0 dB before the fresh-load change (tt sample 17 and sf_res_high samples 8, 17 and 20 at 1.55 V) all read correctly now.
+
+Slow ramp
+~~~~~~~~~
+
+Start-up is the next issue's binding row, but the block was ramped once here as a probe: VIN from 0 to 1.55 V in 10 ms, a transient from 0 V on every node (``uic``, no nodesets), at tt, at -20 and 27 degC, with no load and with 240 ohm. VOUT was 1.2171 and 1.2174 V at -20 degC and 1.1997 and 1.1999 V at 27 degC at 12 ms, 2 ms after the ramp's end, within 0.1 mV of its value at 11 ms, so the block started in all four cases. These runs were made outside signoff on its deck header, and the other corners and the 1 us ramp were not run.
+
+Open items
+----------
+
+``signoff/pending`` holds what is not met: the rows above until the layout exists, the PSRR miss at code 16, the amplifier-saturation and gate-slew misses on mismatch samples, the trim, start-up, step, startup-time and noise benches of the next issue, the layouts of erramp, passdev, divider and cout with the leaves they need, the pass-device and MIM faults, the hand equations (``buttile:handcalc``) and the solver hazard (``buttile:solver``).
