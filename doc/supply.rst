@@ -42,14 +42,14 @@ The first stage is a pair of two nfet units a side (``xpair_ref1`` and 2, ``xpai
 
 The second stage is sixteen W 4 um, L 4 um pfets (``xdrive1`` to 16) with their gates on ``first``, and a sink of four nfet units on ``nbias`` cascoded by four nfet units whose gate is ``ref_shift`` (``xsink_casc1`` to 4). The drive units equal the load units, so at balance the sixteen carry four times the tail current, 2.61 uA, which the four sink copies take. A cascode of ``xbias_sink`` from the same ``ref_shift`` closed a bias loop through ``pbias`` that ngspice's gmin stepping could not solve, so that copy is plain and runs about 20 % above the others; it only sets the followers' current.
 
-The Miller capacitor is two cap_mim_m3_1 of 30 um by 30 um (``xmiller1`` and 2, 3.64 pF together) from the gate node to ``comp``, and the nulling resistor ``xnull`` (res_xhigh_po_0p35, L 5.5 um) joins ``comp`` to ``first``. A MOS capacitor could not serve here: at VIN 1.55 V and 5 mA the gate node and ``first`` sit within 0.1 V of each other.
+The Miller capacitor is two cap_mim_m3_1 of 30 um by 30 um (``xmiller1`` and 2, 3.64 pF together, the unit of the output array, whose 56 units give 101.8 pF) from the gate node to ``comp``, and the nulling resistor ``xnull`` (res_xhigh_po_0p35, L 5.5 um) joins ``comp`` to ``first``. A MOS capacitor could not serve here: at VIN 1.55 V and 5 mA the gate node and ``first`` sit within 0.1 V of each other.
 
 The amplifier draws 6.3 uA at tt and 1.8 V: 0.80 uA in ``pbias``, 1.60 uA in the followers, 1.32 uA in the tail and 2.61 uA in the second stage, against a budget of 18 uA.
 
 Pass device and bleeder
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The pass device ``xpass`` is a native nfet_03v3_nvt of 60 fingers of W 10 um and L 0.5 um, written as m=60 on the kit device, because with nf ngspice 45 bins the model on the total width and finds no bin for 600 um. Its p-well is the net ``pwell``. When ``wellsel`` is high a pfet (``xwell_source``, W 0.42 um, L 0.35 um) ties it to vout, and when low an nfet (``xwell_ground``, W 0.42 um, L 0.15 um) ties it to gnd, with an inverter on vin for the complement. The deep n-well that isolates the p-well is drawn only in the layout, so nothing is tied for it here. Nineteen nfet units on ``nbias`` (``xbleed1`` to 19) sink 15.25 uA from vout at tt, 12.3 to 19.3 uA over the corners from -20 to 85 degC. At 1 mA the pass device's gate sits at 1.039 V, 0.16 V below vout.
+The pass device ``xpass`` is a native nfet_03v3_nvt of 60 fingers of W 10 um and L 0.5 um, written as m=60 on the kit device, because with nf ngspice 45 bins the model on the total width and finds no bin for 600 um. Its p-well is the net ``pwell``. When ``wellsel`` is high a pfet (``xwell_source``, W 0.42 um, L 0.35 um) ties it to vout, and when low an nfet (``xwell_ground``, W 0.42 um, L 0.15 um) ties it to gnd, with an inverter on vin for the complement. The deep n-well that isolates the p-well is drawn only in the layout, so nothing is tied for it here. Nineteen nfet units on ``nbias`` (``xbleed1`` to 19) sink 15.25 uA from vout at tt. At 1 mA the pass device's gate sits at 1.039 V, 0.16 V below vout.
 
 Divider
 ~~~~~~~
