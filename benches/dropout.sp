@@ -2,6 +2,7 @@ Output shift of the supply at low VIN
 
 * tie the p-well to the source unless a row says otherwise
 .param wellsel=1
+.param trimcode=16
 
 * feed the block and sink 5 mA from vout
 vsupply vin 0 dc {vdd}
@@ -9,14 +10,14 @@ vsense vout sense 0
 iload vout 0 dc 5m
 xdut vin 0 vout sense trim0 trim1 trim2 trim3 trim4 wellsel supply
 
-* hold trim code 16 and the well select
-* The trim search comes with a later bench, and code 16 stands until then.
-* trim4 and wellsel follow vin when it steps.
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-etrim4 trim4 0 vin 0 1
+* Drive each trim pin from vin by its bit of the code, trim4 the MSB. The
+* trim search (benches/trim_search.inc) sets the code; 16 is only its start.
+* The trim pins and wellsel follow vin when it steps.
+etrim0 trim0 0 vin 0 {trimcode - 2*floor(trimcode/2)}
+etrim1 trim1 0 vin 0 {floor(trimcode/2) - 2*floor(trimcode/4)}
+etrim2 trim2 0 vin 0 {floor(trimcode/4) - 2*floor(trimcode/8)}
+etrim3 trim3 0 vin 0 {floor(trimcode/8) - 2*floor(trimcode/16)}
+etrim4 trim4 0 vin 0 {floor(trimcode/16) - 2*floor(trimcode/32)}
 ewell wellsel 0 vin 0 {wellsel}
 
 
@@ -43,6 +44,12 @@ set num_threads=1
 * analysis, so that every plot sees them
 let method = 0
 let outside = 1
+.endc
+
+* search the code at VIN 1.8 V and no load
+.include benches/trim_search.inc
+
+.control
 
 * solve at VIN 1.8 V, then at 1.55 V
 * solve on the circuit loaded afresh by source stepping, and while a node
