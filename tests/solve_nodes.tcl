@@ -8,7 +8,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests check.tcl]
 
-set decks {iq load dropout psrr loop slew}
+set decks {iq.sp load.sp dropout.sp psrr.sp loop.sp slew.sp trim.sp settle.sp startup.sp step.sp noise.sp trim_search.inc}
 set cells {supply erramp divider}
 
 # Read a whole file, or stop the test when it can't be read
@@ -87,7 +87,7 @@ check "a garbled netlist stops the reading" {[catch {nets "* nothing here\n" sup
 # Check every list of every deck
 puts "the benches"
 foreach deck $decks {
-    set found [lists [slurp [file join $root benches $deck.sp]]]
+    set found [lists [slurp [file join $root benches $deck]]]
     check "$deck: [llength $found] checked solves" {[llength $found] > 0}
     set k 0
     foreach nodes $found {
