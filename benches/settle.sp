@@ -25,11 +25,13 @@ ewell wellsel 0 vin 0 {wellsel}
 
 * solve by source stepping alone, and check every point (benches/load.sp
 * gives the reason)
-* The transient integrates by gear. With the trapezoidal rule a step just
-* after the 1 us ramp threw the divider's taps to tens of volts in one step
-* (tt, -20 degC, no load, and ss, 27 degC, 5 mA), where the kit's xhigh_po
-* model turns its resistance negative and holds them there.
-.options noopiter gminsteps=0 rshunt=1e12 method=gear
+* The transient integrates by gear with trtol=1. With the trapezoidal rule
+* and the default trtol of 7, a step just after the 1 us ramp threw the
+* divider's taps to tens of volts at once (tt, -20 degC, no load, and ss,
+* 27 degC, 5 mA), where the kit's xhigh_po model turns a segment's
+* resistance negative and holds it there. The tighter truncation error
+* check refuses such a step.
+.options noopiter gminsteps=0 rshunt=1e12 method=gear trtol=1
 
 .control
 set num_threads=1
@@ -80,13 +82,11 @@ let vout_running_v = v(vout)
 set running = $curplot
 
 * ramp from 0 V on every node, with no operating point and no nodesets
-* A node more than 1 V outside the rails anywhere in the transient marks a
-* run that the integration threw into the false state of the kit's xhigh_po
-* model, where a segment's resistance turns negative some tens of volts
-* across it. Which runs land there depends on the step sequence alone (at
-* ss, 27 degC, 5 mA and a 1 us ramp, steps held to 10 us and to 1 us both
-* did, 2 us did not), so the transient is run with up to four step settings
-* and the first that stays inside the rails is taken.
+* A node more than 1 V outside the rails anywhere in the transient, or more
+* than 0.2 V outside them at its end, marks a run that the integration threw
+* into the model's false state. Before trtol was tightened, which runs landed
+* there depended on the step sequence alone, so the transient is run with up
+* to four step settings and the first that stays inside the rails is taken.
 let window_end = @vsupply[pwl][2] + 2m
 set window_end = "$&window_end"
 let attempt = 0
@@ -108,6 +108,9 @@ while runaway and attempt < 4
   let runaway = 0
   foreach node vout xdut.fb xdut.gate xdut.xamp.cm xdut.xamp.comp xdut.xamp.first xdut.xamp.first_b xdut.xdiv.tap0 xdut.xdiv.tap1 xdut.xdiv.tap2 xdut.xdiv.tap3 xdut.xdiv.tap4 xdut.xdiv.tap5 xdut.xdiv.tap6 xdut.xdiv.tap7 xdut.xdiv.tap8 xdut.xdiv.tap9 xdut.xdiv.tap10 xdut.xdiv.tap11 xdut.xdiv.tap12 xdut.xdiv.tap13 xdut.xdiv.tap14 xdut.xdiv.tap15 xdut.xdiv.tap16 xdut.xdiv.tap17 xdut.xdiv.tap18 xdut.xdiv.tap19 xdut.xdiv.tap20 xdut.xdiv.tap21 xdut.xdiv.tap22 xdut.xdiv.tap23 xdut.xdiv.tap24 xdut.xdiv.tap25 xdut.xdiv.tap26 xdut.xdiv.tap27 xdut.xdiv.tap28 xdut.xdiv.tap29 xdut.xdiv.tap30 xdut.xdiv.tap31
     if vecmax(v($node)) > vecmax(v(vin)) + 1 or vecmin(v($node)) < -1
+      let runaway = 1
+    end
+    if v($node)[length(time) - 1] > v(vin)[length(time) - 1] + 0.2 or v($node)[length(time) - 1] < -0.2
       let runaway = 1
     end
   end

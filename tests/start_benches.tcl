@@ -8,7 +8,7 @@ set work [file join $root build tests start_benches]
 file delete -force $work
 file mkdir $work
 
-set settle_names {past_low past_high inside_low inside_high high_larger low_larger outside_window loaded spike_inside runaway_high runaway_low}
+set settle_names {past_low past_high inside_low inside_high high_larger low_larger outside_window loaded spike_inside runaway_high runaway_low ending_high}
 set startup_names {above below past_limit inside_limit ending_outside runaway}
 
 # Stop on a missing tool, deck or stand-in
@@ -260,7 +260,7 @@ check "ending_outside: VOUT ends outside the band by hand ([expr {[dict exists $
 
 # Check that a run thrown past the rails prints nothing, after every step setting
 puts "runaway transients"
-foreach name {runaway_high runaway_low} {
+foreach name {runaway_high runaway_low ending_high} {
     set result [figures settle $name ${name}_1e-6_0 [list ".param vdd=1.55" ".param iload=0" ".param ramp=1e-6"]]
     set log [run_log settle ${name}_1e-6_0]
     check "$name: settle.sp runs four transients and prints no vout_error_mv" \

@@ -80,6 +80,10 @@ settle_standin spike_inside {{0.4 0.1 1300}}
 settle_standin runaway_high {{0.4 0.1 1400}}
 settle_standin runaway_low {{0.4 0.1 -2250}}
 
+# End the transient 0.3 V above the rails on a rise that stays inside the 1 V
+# margin, which the deck must also refuse
+settle_standin ending_high {{1.9 0.3 1000}}
+
 # Write a start-up stand-in that rises to the dc level by 10 us, then
 # makes one excursion that returns to it
 # The return falls fast to 1 mV outside the 1 % band and then slowly across
