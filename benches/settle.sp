@@ -81,6 +81,14 @@ end
 let vout_running_v = v(vout)
 set running = $curplot
 
+* refuse a running point away from regulation
+* A DC solution in a dead state would let a dead start-up pass, so the
+* point must lie within 60 mV, five times the row's band, of 1.2 V.
+if abs(vout_running_v - 1.2) > 0.06
+  echo "the running point is not regulating: vout = $&vout_running_v"
+  quit
+end
+
 * ramp from 0 V on every node, with no operating point and no nodesets
 * A node more than 1 V outside the rails anywhere in the transient, or more
 * than 0.2 V outside them at its end, marks a run that the integration threw

@@ -75,6 +75,12 @@ end
 let vout_final_v = v(vout)
 set final = $curplot
 
+* refuse a final point away from regulation, as benches/settle.sp does
+if abs(vout_final_v - 1.2) > 0.06
+  echo "the final point is not regulating: vout = $&vout_final_v"
+  quit
+end
+
 * ramp from 0 V on every node, with no operating point and no nodesets
 * A node more than 1 V outside the rails anywhere in the transient, or more
 * than 0.2 V outside them at its end, marks a run that the integration threw

@@ -8,7 +8,7 @@ set work [file join $root build tests start_benches]
 file delete -force $work
 file mkdir $work
 
-set settle_names {past_low past_high inside_low inside_high high_larger low_larger outside_window loaded spike_inside runaway_high runaway_low ending_high}
+set settle_names {past_low past_high inside_low inside_high high_larger low_larger outside_window loaded spike_inside runaway_high runaway_low ending_high dead away_past away_inside}
 set startup_names {above below past_limit inside_limit ending_outside runaway}
 
 # Stop on a missing tool, deck or stand-in
@@ -170,7 +170,7 @@ proc startup_hand {name} {
 # the 240 ohm load over 241 ohm.
 set settle_intent {
     past_low -12.05 fails past_high 12.05 fails inside_low -11.95 holds inside_high 11.95 holds
-    high_larger 8 holds low_larger -8 holds outside_window -3 holds loaded 4 holds spike_inside 0 holds
+    high_larger 8 holds low_larger -8 holds outside_window -3 holds loaded 4 holds spike_inside 0 holds away_inside 0 holds
 }
 
 # Compare every settle figure with the hand figure at both ramps and loads
@@ -266,6 +266,11 @@ foreach name {runaway_high runaway_low ending_high} {
     check "$name: settle.sp runs four transients and prints no vout_error_mv" \
         {[pick $result vout_error_mv] eq {} && [regexp -all {Initial Transient Solution|transient initial conditions} $log] == 4
             && [string match "*a node left the rails by more than 1 V in every transient*" $log]}
+}
+foreach name {dead away_past} {
+    set result [figures settle $name ${name}_1e-6_0 [list ".param vdd=1.55" ".param iload=0" ".param ramp=1e-6"]]
+    check "$name: settle.sp refuses a running point away from regulation and prints no vout_error_mv" \
+        {[pick $result vout_error_mv] eq {} && [string match "*the running point is not regulating*" [run_log settle ${name}_1e-6_0]]}
 }
 set result [figures startup runaway runaway [list ".param vdd=1.8"]]
 set log [run_log startup runaway]

@@ -84,6 +84,16 @@ settle_standin runaway_low {{0.4 0.1 -2250}}
 # margin, which the deck must also refuse
 settle_standin ending_high {{1.9 0.3 1000}}
 
+# Hold the running point away from regulation: dead, then just past and just
+# inside the 60 mV from 1.2 V that the deck allows, with the line share's
+# 15.5 mV at VIN 1.55 V on top of the level
+foreach {name level} {dead 0.5 away_past 1.2446 away_inside 1.2444} {
+    set regulating $dc
+    set dc $level
+    settle_standin $name {}
+    set dc $regulating
+}
+
 # Write a start-up stand-in that rises to the dc level by 10 us, then
 # makes one excursion that returns to it
 # The return falls fast to 1 mV outside the 1 % band and then slowly across
