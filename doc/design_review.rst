@@ -31,7 +31,7 @@ Findings on the plan
      - With taps 16 and 17 shorted, codes 16 and 17 give the same output and the range shrinks by 0.6 %. Every case still trims to within half a step. The trimmed_output row cannot catch the fault, and the binary search and the exhaustive sweep can choose different codes of the tied pair.
      - high
      - Two planted faults. Adjacent taps shorted must fail LVS, and its trimmed_output entry is run and listed as a miss if it is not caught. A tap shorted to gnd must fail both LVS and trimmed_output. Both searches use one tie rule, in which the lower code wins where two outputs lie within 0.1 mV.
-     - ``buttile:fault:adjacent_taps_lvs``, ``buttile:fault:adjacent_taps_trim``, ``buttile:fault:tap_to_gnd_lvs``, ``buttile:fault:tap_to_gnd_trim``, ``buttile:calibration``. The tie rule is also checked in ``studies/trim_range``.
+     - The trim search (``benches/trim_search.inc``) keeps the tie rule, and ``tests/trim_search.tcl`` holds it to a sweep of all 32 codes with taps 16 and 17 shorted and 1.2 V on each side of the tied value, and with outputs 0.09 and 0.11 mV apart. Three shorted taps in a row make the search and the sweep disagree (16 against 15), a listed miss as ``buttile:test:trim_three_taps``. The faults wait for the divider's layout and for their patches: ``buttile:fault:adjacent_taps_lvs``, ``buttile:fault:adjacent_taps_trim``, ``buttile:fault:tap_to_gnd_lvs``, ``buttile:fault:tap_to_gnd_trim``, and the exhaustive sweep for ``buttile:calibration``. The tie rule is also checked in ``studies/trim_range``.
    * - 4
      - Probes on libs.tech/ngspice give a native gate of 1.442 V (sf) to 1.615 V (fs) at 200 um and 5 mA, about 0.2 V above libs.tech/combined, the model set that signoff simulates. The plan did not name its model set, and its 60 mV figure for the quarter-width fault was wrong on either set.
      - medium
@@ -46,12 +46,12 @@ Findings on the plan
      - A 0 to 5 mA step in 1 us asks the gate to rise about 0.3 V while 102 pF holds 5 mA for only 1.2 ns per 60 mV. A gate-dominant 300 kHz loop dips 0.1 to 0.25 V against 60 mV, and charging the gate at start-up takes about 200 us against 50 us.
      - medium (stretch rows)
      - Miller compensation (finding 2) lets the gate slew at the first-stage tail current over a few pF. A load-tracking second-stage bias or a pull-up boost on large errors is added once the binding rows are met. Until then both rows are printed with their figures.
-     - ``benches/slew.sp`` prints the gate slew both ways, held at 0.2 V/us by the own rows gate_slew_up and gate_slew_down: at least 0.209 and 0.227 V/us (sf_res_high), 0.286 and 0.314 V/us at tt. The step and start-up benches come with the next issue, so ``buttile:stretch:load_step_undershoot`` and ``buttile:stretch:startup_time`` stay open.
+     - ``benches/slew.sp`` prints the gate slew both ways, held at 0.2 V/us by the own rows gate_slew_up and gate_slew_down: at least 0.209 and 0.227 V/us (sf_res_high), 0.286 and 0.314 V/us at tt. ``benches/step.sp`` gives an undershoot of 139.9 to 170.9 mV over the seven corners against the stretch row's 60 mV, a miss listed as ``buttile:stretch:load_step_undershoot``: the dip comes 0.1 to 0.35 us into the edge, while the load is still under 2 mA, so the gate has risen only about 20 mV. ``benches/startup.sp`` gives 4.15 to 6.96 us against 50 us (``buttile:stretch:startup_time``, met on the schematic). The load-tracking bias and the pull-up boost are not built (doc/supply.rst, Results).
    * - 7
      - VOUT goes as the inverse of the resistance below the tap, so the steps and the two ends of the range differ. A fixed 3.6 mV residual misjudges both ends, and a planted -9.1 % error still trims.
      - low
      - A case is untrimmable when 1.2 V lies beyond an end code by more than half of that end's own step. The range is computed per side from the string, and the planted errors sit just past each end with twins just inside. Case 3 below sets where the ends are.
-     - ``studies/trim_range``, ``buttile:calibration``
+     - ``studies/trim_range``, ``buttile:calibration``. The trimmed_output rows run the trim search at the seven corners and on 30 samples at tt, and every case trims to within 5.12 mV; on 30 samples at sf_res_high the search reaches code 1, one step from the end of the range (doc/supply.rst, Trim search). The untrimmable decision and the planted errors wait for the calibration step.
    * - 8
      - The 7 by 8 output array is 53,000 um2 with its keep-out, and a dummy ring makes it about 85,600 um2. A MIM Miller or gate capacitor cannot sit under the array, and the PDK bars via2 near capm.
      - low (stretch row)
@@ -74,11 +74,11 @@ These cases were raised against the plan after its review. Each was run as far a
    * - 1. A regulator that never starts can pass every binding row, because those rows are taken at an operating point that the solver or a nodeset puts in the running state. The only start-up bench uses a 1 us ramp at 27 degC and feeds a stretch row.
      - Yes, by reading the plan. No binding row is a start-up transient. It cannot be simulated, because no regulator exists yet.
      - A gating row. The transient starts from 0 V on every node with no nodesets, and VIN ramps to 1.55 V in 1 us and in 10 ms, at tt, ss, ff, sf and fs, at 27 and -20 degC, with no load and with 5 mA (a 240 ohm resistor). VOUT must stay within 12 mV, the trimmed_output band, of the running-state operating point of the same case from 1 ms to 2 ms after the ramp ends. That point is a separate DC solution with the corner's trimmed code and the reference loops held on by nodesets. The 1 ms is 20 times the 50 us start-up target and 5 times the gate-charging time of finding 6, so a slow start-up passes and a dead one cannot, and the second millisecond catches a loop that comes up and then collapses.
-     - ``supply:spec:startup_settles`` for the regulator. The reference has the same transient already: ``benches/vref_startup.sp`` ramps VIN to 1.55 V in 1 us and 10 ms from 0 V on every node with no nodesets, at every corner at -20 and 27 degC, and compares vref with the same deck's DC solution from 1 ms to 2 ms after the ramp. The own row vref_startup_settles holds it within 1 mV, and ``signoff run signoff/supply.toml`` gives at most 0.0561 mV in all 28 cases on the schematic (the five corners and the two resistor crossings). The ``vref_no_kick`` fault of ``signoff/supply.toml`` leaves out the start-up injectors and fails that row in 11 of the 28 cases in the same run, by up to -443.8 mV, while the DC solution still finds the running state.
+     - ``benches/settle.sp`` runs the row for the regulator: a transient from 0 V on every node (``uic``, no nodesets), VIN ramped to 1.55 V in 1 us and in 10 ms, the load as a resistor, and VOUT compared from 1 to 2 ms after the ramp with a DC solution of the same deck at the trimmed code. That point is the checked solve of every bench rather than one held on by nodesets, and the bench refuses it unless VOUT lies within 60 mV of 1.2 V, so a dead DC solution cannot let a dead start pass. All 56 cases (seven corners) are met on the schematic (SETTLE_RESULT). The first runs showed the transient falling into the xhigh_po model's false state (doc/supply.rst, Simulation hazard), so the bench integrates by gear with trtol=1, refuses a run with a node outside the rails, and tries other step settings. ``tests/start_benches.tcl`` holds the window, the worst pick in both orders, the limits and the refusals to stand-ins. ``supply:spec:startup_settles`` waits for the layout. The reference has the same transient already: ``benches/vref_startup.sp`` ramps VIN to 1.55 V in 1 us and 10 ms from 0 V on every node with no nodesets, at every corner at -20 and 27 degC, and compares vref with the same deck's DC solution from 1 ms to 2 ms after the ramp. The own row vref_startup_settles holds it within 1 mV, and ``signoff run signoff/supply.toml`` gives at most 0.0561 mV in all 28 cases on the schematic (the five corners and the two resistor crossings). The ``vref_no_kick`` fault of ``signoff/supply.toml`` leaves out the start-up injectors and fails that row in 11 of the 28 cases in the same run, by up to -443.8 mV, while the DC solution still finds the running state.
    * - 2. The quarter-width pass device still regulates at VIN 1.55 V, so the fault is not caught. At 150 um the gate needs 1.442 V at fs, which leaves the second stage 108 mV of pull-up.
      - Yes, as far as the device shows. At 150 um the gate needs 1.303 to 1.442 V at 27 degC, 108 to 247 mV below VIN, and tt, ff and sf stay under the 1.40 V limit. With the gate at the rail the device could still hold 1.28 to 1.37 V. Whether the second stage absorbs the fault cannot be shown until it is built.
      - The pass device stays at 600 um, because a design is not made weaker so that a fault gets caught. The suggested 300 um meets the 1.40 V limit (at most 1.346 V at fs and -20 degC) and its quarter (8 fingers) fails the row at tt, ss and fs even with an ideal pull-up. It halves the margin to that limit, though, and takes the gate to 1.403 V at fs with the p-well at gnd. The fault is run on the schematic in step 3 and listed as a miss if the row passes.
-     - ``studies/passdev_headroom``, ``buttile:fault:pass_width_quarter``, ``buttile:cell:passdev``
+     - ``studies/passdev_headroom``; ``studies/passdev_width`` compares 300, 400 and 600 um on the whole schematic and keeps 600 um, which leaves 120 mV to the 1.40 V limit (1.280 V at fs_res_low and -20 degC, trimmed) against 85 and 56 mV, while the loop margins differ by 0.3 deg at most. The ``pass_width_quarter`` fault of ``signoff/supply.toml`` (15 of 60 fingers) is run on the schematic and not caught: vin_low_output reaches 0.209 % at worst (fs_res_low) against 1 %, listed as ``supply:faults:pass_width_quarter``. ``buttile:cell:passdev``
    * - 3. Planted errors just past the stated range of -9.3 % to +8.7 % are classed as trimmable, because the rule allows half a step beyond each end code.
      - Yes. At -9.4 % code 0 is 1.2 mV short against a half step of 3.8 mV, and at +8.8 % code 31 is 0.8 mV high against 3.2 mV. Both trim.
      - The trim range is defined once, as the reference errors that the untrimmable rule accepts, -9.6 % to +9.0 % on the first string and -12.507 % to +11.757 % on the chosen divider of 0.85 Mohm. The decision and the planted errors both come from that definition. Each planted error sits a quarter of the end step past its edge, with a twin a quarter step inside, placed from the end codes simulated at that corner.
@@ -108,7 +108,7 @@ One reviewer read the requirements, the corrected plan and the three work items 
    * - The trim search kept a bit while VOUT stayed at or below 1.2 V, which ends at an end code for any error (140 mV off at +2 %), and with taps 16 and 17 shorted the search and the sweep chose different codes of the tied pair.
      - medium
      - A bit is kept while VOUT stays at or above 1.2 V, and after the last bit the search compares the code with both neighbours and returns the lowest code within 0.1 mV of the best output. Tests at +2 % and -2 % and for the tied pair on both sides must agree with the sweep.
-     - ``buttile:calibration``, ``supply:spec:trimmed_output``
+     - ``benches/trim_search.inc`` searches in that sense with that rule, and ``tests/trim_search.tcl`` agrees with a 32-code sweep at +2 % (code 19) and -2 % (code 13) and for taps 16 and 17 shorted with 1.2 V on either side (code 16 both times). The trimmed_output rows hold the result at every corner and on 30 samples. The exhaustive sweep of the calibration step is ``buttile:calibration``.
 
 Probe of the reference
 ----------------------
@@ -190,7 +190,7 @@ The regulator's schematic was run beyond its rows before it landed. The cases be
    * - At trim code 16, fs_res_low and VIN 1.55 V, psrr_1k reads 38.48 dB against 40 dB, because VOUT sits at 1.295 V and the pass device keeps 0.26 V.
      - medium
      - None in the circuit: the same deck at the code that gives 1.204 V reads 46.96 dB. The psrr bench takes the trimmed code once the trim search exists.
-     - ``supply:spec:psrr_1k`` (a listed miss with its best figure), doc/supply.rst (PSRR and the trim code).
+     - The psrr bench runs the trim search, and psrr_1k is met on the schematic, 43.91 dB least (sf_res_high, 1.55 V) and 47.33 dB at fs_res_low and 1.55 V (code 27); ``supply:spec:psrr_1k`` waits for the layout. doc/supply.rst (PSRR and the trim code).
    * - The gate slews up at 0.209 V/us at sf_res_high, 4.5 % above the 0.2 V/us row. A third tail unit gives 0.32 V/us but a crossover of 385 kHz and 55.6 deg with the bleeder alone.
      - low
      - Kept at two tail units, since the loop's margins matter more than a slew figure that only serves the stretch rows.

@@ -58,6 +58,7 @@ foreach name {params} {
 incr failures [tcltest original tests/original.tcl]
 incr failures [tcltest trim_range studies/trim_range/test_trim_range.tcl]
 incr failures [tcltest divider_points studies/divider_points/test_divider_points.tcl]
+incr failures [tcltest passdev_width studies/passdev_width/test_width.tcl]
 incr failures [tcltest centroid tests/centroid.tcl]
 incr failures [tcltest benches tests/benches.tcl]
 incr failures [tcltest vref_op tests/vref_op.tcl]

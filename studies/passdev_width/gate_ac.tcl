@@ -12,11 +12,44 @@ proc read_figures {path} {
     close $channel
     set result {}
     foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
-        if {[string is double -strict $value]} {
+        if {[regexp {^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $value]} {
             dict set result $name $value
         }
     }
     return $result
+}
+
+set tags {load noload}
+
+# name the first figure of the lone device that its log lacks
+proc missing_figure {lone} {
+    global tags
+    foreach tag $tags {
+        foreach name {gate pass cgg overlap ac ac_real ac_imag} unit {v ua pf pf pf ps us} {
+            if {![dict exists $lone ${name}_${tag}_$unit]} {
+                return ${name}_${tag}_$unit
+            }
+        }
+    }
+    return {}
+}
+
+# compare the lone device with the gate_cap bench
+proc bench_cells {lone bench} {
+    global tags
+    set cells_total {}
+    set cells_ratio {}
+    foreach tag $tags {
+        set total [expr {[dict get $bench cgg_${tag}_pf] + [dict get $bench overlap_${tag}_pf]}]
+        lappend cells_total [format "%.4f pF" $total]
+        lappend cells_ratio [format "%.4f" [expr {[dict get $lone ac_${tag}_pf] / $total}]]
+    }
+    return [list $cells_total $cells_ratio]
+}
+
+# stop here when another script sources this one for its procs
+if {!([info exists argv0] && [file normalize $argv0] eq [file normalize [info script]])} {
+    return
 }
 
 # start ngspice as signoff does
@@ -36,14 +69,10 @@ if {[catch {exec taskset -c $core ngspice -b [file join $study_dir gate_ac.sp] >
     exit 1
 }
 set lone [read_figures $log]
-set tags {load noload}
-foreach tag $tags {
-    foreach name {gate pass cgg overlap ac ac_real ac_imag} unit {v ua pf pf pf ps us} {
-        if {![dict exists $lone ${name}_${tag}_$unit]} {
-            puts "no figure ${name}_${tag}_$unit in $log"
-            exit 1
-        }
-    }
+set missing [missing_figure $lone]
+if {$missing ne {}} {
+    puts "no figure $missing in $log"
+    exit 1
 }
 
 # read the gate_cap bench of the study, if it was run
@@ -88,13 +117,7 @@ foreach {title name format} $rows {
 }
 
 if {$bench ne {}} {
-    set cells_total {}
-    set cells_ratio {}
-    foreach tag $tags {
-        set total [expr {[dict get $bench cgg_${tag}_pf] + [dict get $bench overlap_${tag}_pf]}]
-        lappend cells_total [format "%.4f pF" $total]
-        lappend cells_ratio [format "%.4f" [expr {[dict get $lone ac_${tag}_pf] / $total}]]
-    }
+    lassign [bench_cells $lone $bench] cells_total cells_ratio
     puts "| gate_cap bench, cgg with cgso and cgdo | [join $cells_total { | }] |"
     puts "| AC over the gate_cap bench | [join $cells_ratio { | }] |"
 }

@@ -30,6 +30,172 @@ set configs(dropout) signoff/supply.toml
 set configs(loop) signoff/supply.toml
 set configs(gate_cap) studies/passdev_width/gate_cap.toml
 
+proc point_label {bench corner at} {
+    return [join [concat $bench $corner [string map {= _} $at]] _]
+}
+
+proc figure {width label name} {
+    global values
+    return [dict get $values($width,$label) $name]
+}
+
+# signoff sim exits 1 when a row is missed, and the figure is still printed
+# and reported. Any other exit that is not clean fails the point.
+proc run_problem {code output runs spec} {
+    if {$code != 0 && !($code == 1 && [string match "*missed on the schematic*" $output])} {
+        return "signoff sim exited $code"
+    } elseif {[string match "*not measured*" $output] || [string match "*gave no value*" $output]} {
+        return "a row was not measured"
+    } elseif {[llength $runs] != 1} {
+        return "[llength $runs] run folders under $spec"
+    }
+    return {}
+}
+
+# read every figure of a run's log, and return the problem and the figures
+proc read_run {bench width run} {
+    global figures pass_line finger_width
+    set problem {}
+    set result {}
+    set channel [open [file join $run run.log]]
+    set text [read $channel]
+    close $channel
+    foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
+        dict set result $name $value
+    }
+    foreach name $figures($bench) {
+        if {![dict exists $result $name] || ![regexp {^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} [dict get $result $name]]} {
+            set problem "no figure $name in $run/run.log"
+            break
+        }
+    }
+    if {$problem eq {} && $bench eq "loop"} {
+        foreach {kind tag} {{} loaded { bleeder} bleeder} {
+            if {[regexp "least${kind} margin at (\[0-9.eE+-\]+) Hz of (\\d+) crossings" $text -> frequency crossings]
+                    && [string is double -strict $frequency] && $frequency > 0} {
+                dict set result ${tag}_worst_hz $frequency
+                dict set result ${tag}_crossings $crossings
+            } else {
+                set problem "no$kind crossing count in $run/run.log"
+            }
+        }
+    }
+    if {$problem eq {} && $bench eq "dropout"} {
+        if {[regexp {least amplifier margin in (\S+)} $text -> device]} {
+            dict set result amp_device $device
+        } else {
+            set problem "no amplifier device named in $run/run.log"
+        }
+    }
+
+    # check that the run simulated this width
+    if {$problem eq {}} {
+        set channel [open [file join $run cells.spice]]
+        set cells [read $channel]
+        close $channel
+        set expected [string map [list m=60 m=[expr {$width / $finger_width}]] $pass_line]
+        if {![regexp -line "^[string map {. \\.} $expected]\\s*$" $cells]} {
+            set problem "cells.spice of the run lacks \"$expected\""
+        }
+    }
+    return [list $problem $result]
+}
+
+# mark a gate above the limit
+proc gate_cell {gate} {
+    global gate_limit
+    return [format "%.3f V%s" $gate [expr {$gate > $gate_limit ? " *" : ""}]]
+}
+
+# mark a phase margin under the limit
+proc margin_cell {margin} {
+    global margin_limit
+    return [format "%.2f deg%s" $margin [expr {$margin < $margin_limit ? " *" : ""}]]
+}
+
+# find the highest gate and the least amplifier margin over the corners
+proc dropout_worst {width temperature} {
+    global corners
+    set worst {}
+    set least {}
+    foreach corner $corners {
+        set label [point_label dropout $corner [list temp=$temperature wellsel=1]]
+        set gate [figure $width $label gate_155_v]
+        set margin [figure $width $label amp_saturation_mv]
+        if {$worst eq {} || $gate > [lindex $worst 0]} {
+            set worst [list $gate $corner]
+        }
+        if {$least eq {} || $margin < [lindex $least 0]} {
+            set least [list $margin $corner [figure $width $label amp_device]]
+        }
+    }
+    return [list $worst $least]
+}
+
+# find the lowest and highest of a dropout figure at both temperatures
+proc dropout_range {width name} {
+    global corners
+    set seen {}
+    foreach temperature {27 -20} {
+        foreach corner $corners {
+            lappend seen [figure $width [point_label dropout $corner [list temp=$temperature wellsel=1]] $name]
+        }
+    }
+    set seen [lsort -real $seen]
+    return [list [lindex $seen 0] [lindex $seen end]]
+}
+
+# find the least of a loop figure over the corners and supplies
+proc loop_least {width name} {
+    global corners
+    set least {}
+    foreach corner $corners {
+        foreach supply {1.55 1.95} {
+            set value [figure $width [point_label loop $corner [list vdd=$supply iload=50e-6]] $name]
+            if {$least eq {} || $value < [lindex $least 0]} {
+                set least [list $value $corner $supply]
+            }
+        }
+    }
+    return $least
+}
+
+# find the lowest and highest of a loop figure
+proc loop_range {width name} {
+    global corners
+    set seen {}
+    foreach corner $corners {
+        foreach supply {1.55 1.95} {
+            lappend seen [figure $width [point_label loop $corner [list vdd=$supply iload=50e-6]] $name]
+        }
+    }
+    set seen [lsort -real $seen]
+    return [list [lindex $seen 0] [lindex $seen end]]
+}
+
+# tell whether both loops of a point crossed 0 dB once
+proc crossed_once {width label} {
+    return [expr {[figure $width $label bleeder_crossings] == 1 && [figure $width $label loaded_crossings] == 1}]
+}
+
+# pick the row split with the smallest isolated box
+proc best_outline {fingers magic_output} {
+    global ring_margin
+    set best {}
+    foreach {-> rows across up} [regexp -all -inline -line "^outline $fingers (\\d+) (\\S+) (\\S+)\$" $magic_output] {
+        set area [expr {($across + 2 * $ring_margin) * ($up + 2 * $ring_margin)}]
+        if {$best eq {} || $area < [lindex $best 0]} {
+            set best [list $area $rows $across $up]
+        }
+    }
+    return $best
+}
+
+# stop here when another script sources this one for its procs
+if {!([info exists argv0] && [file normalize $argv0] eq [file normalize [info script]])} {
+    return
+}
+
 set started [clock seconds]
 set commit [exec git -C $repository rev-parse HEAD]
 puts "copies of $commit in $scratch, on cores $cores"
@@ -79,10 +245,6 @@ foreach width $widths {
     incr jobs [llength $queue($width)]
 }
 
-proc point_label {bench corner at} {
-    return [join [concat $bench $corner [string map {= _} $at]] _]
-}
-
 # Run the widths side by side, one point at a time each. Two points of one
 # width never run together, because signoff sim empties and rewrites the
 # bench's spec folder in its copy on every call.
@@ -124,7 +286,7 @@ proc start_next {width} {
 }
 
 proc collect {channel width point output} {
-    global running finished failures fallbacks jobs scratch figures configs values pass_line finger_width
+    global running finished failures fallbacks jobs scratch configs values
     append output [read $channel]
     if {![eof $channel]} {
         fileevent $channel readable [list collect $channel $width $point $output]
@@ -161,61 +323,11 @@ proc collect {channel width point output} {
     puts -nonewline $log $output
     close $log
 
-    # signoff sim exits 1 when a row is missed, and the figure is still printed
-    # and reported. Any other exit that is not clean fails the point.
-    set problem {}
-    if {$code != 0 && !($code == 1 && [string match "*missed on the schematic*" $output])} {
-        set problem "signoff sim exited $code"
-    } elseif {[string match "*not measured*" $output] || [string match "*gave no value*" $output]} {
-        set problem "a row was not measured"
-    } elseif {[llength $runs] != 1} {
-        set problem "[llength $runs] run folders under $spec"
-    }
-
-    # read every figure of the run's log
+    # judge the exit and read the run's log
+    set problem [run_problem $code $output $runs $spec]
     set result {}
     if {$problem eq {}} {
-        set run [lindex $runs 0]
-        set channel [open [file join $run run.log]]
-        set text [read $channel]
-        close $channel
-        foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
-            dict set result $name $value
-        }
-        foreach name $figures($bench) {
-            if {![dict exists $result $name] || ![string is double -strict [dict get $result $name]]} {
-                set problem "no figure $name in $run/run.log"
-                break
-            }
-        }
-    }
-    if {$problem eq {} && $bench eq "loop"} {
-        foreach {kind tag} {{} loaded { bleeder} bleeder} {
-            if {[regexp "least${kind} margin at (\\S+) Hz of (\\d+) crossings" $text -> frequency crossings]} {
-                dict set result ${tag}_worst_hz $frequency
-                dict set result ${tag}_crossings $crossings
-            } else {
-                set problem "no$kind crossing count in $run/run.log"
-            }
-        }
-    }
-    if {$problem eq {} && $bench eq "dropout"} {
-        if {[regexp {least amplifier margin in (\S+)} $text -> device]} {
-            dict set result amp_device $device
-        } else {
-            set problem "no amplifier device named in $run/run.log"
-        }
-    }
-
-    # check that the run simulated this width
-    if {$problem eq {}} {
-        set channel [open [file join $run cells.spice]]
-        set cells [read $channel]
-        close $channel
-        set expected [string map [list m=60 m=[expr {$width / $finger_width}]] $pass_line]
-        if {[string first $expected $cells] < 0} {
-            set problem "cells.spice of the run lacks \"$expected\""
-        }
+        lassign [read_run $bench $width [lindex $runs 0]] problem result
     }
 
     if {$problem ne {}} {
@@ -281,13 +393,7 @@ if {[catch {exec taskset -c $cores timeout 300 magic -dnull -noconsole -rcfile $
 cd $here
 foreach width $widths {
     set fingers [expr {$width / $finger_width}]
-    set best {}
-    foreach {-> rows across up} [regexp -all -inline -line "^outline $fingers (\\d+) (\\S+) (\\S+)\$" $magic_output] {
-        set area [expr {($across + 2 * $ring_margin) * ($up + 2 * $ring_margin)}]
-        if {$best eq {} || $area < [lindex $best 0]} {
-            set best [list $area $rows $across $up]
-        }
-    }
+    set best [best_outline $fingers $magic_output]
     if {$best eq {}} {
         puts "magic printed no outline for $fingers fingers"
         exit 1
@@ -296,11 +402,6 @@ foreach width $widths {
 }
 
 # print the tables
-proc figure {width label name} {
-    global values
-    return [dict get $values($width,$label) $name]
-}
-
 proc header {first names} {
     puts "| $first | [join $names { | }] |"
     puts "|---|[string repeat {---|} [llength $names]]"
@@ -327,8 +428,7 @@ foreach temperature {27 -20} {
         set label [point_label dropout $corner [list temp=$temperature wellsel=1]]
         set cells {}
         foreach width $widths {
-            set gate [figure $width $label gate_155_v]
-            lappend cells [format "%.3f V%s" $gate [expr {$gate > $gate_limit ? " *" : ""}]]
+            lappend cells [gate_cell [figure $width $label gate_155_v]]
         }
         foreach width $widths {
             lappend cells [format "%.1f mV" [figure $width $label amp_saturation_mv]]
@@ -346,19 +446,7 @@ foreach temperature {27 -20} {
     set rooms {}
     set margins {}
     foreach width $widths {
-        set worst {}
-        set least {}
-        foreach corner $corners {
-            set label [point_label dropout $corner [list temp=$temperature wellsel=1]]
-            set gate [figure $width $label gate_155_v]
-            set margin [figure $width $label amp_saturation_mv]
-            if {$worst eq {} || $gate > [lindex $worst 0]} {
-                set worst [list $gate $corner]
-            }
-            if {$least eq {} || $margin < [lindex $least 0]} {
-                set least [list $margin $corner [figure $width $label amp_device]]
-            }
-        }
+        lassign [dropout_worst $width $temperature] worst least
         lappend gates [format "%.3f V (%s)" {*}$worst]
         lappend rooms [format "%.0f mV" [expr {1000 * ($gate_limit - [lindex $worst 0])}]]
         lappend margins [format "%.1f mV (%s, %s)" {*}$least]
@@ -374,14 +462,7 @@ foreach {name title format} {
 } {
     set cells {}
     foreach width $widths {
-        set seen {}
-        foreach temperature {27 -20} {
-            foreach corner $corners {
-                lappend seen [figure $width [point_label dropout $corner [list temp=$temperature wellsel=1]] $name]
-            }
-        }
-        set seen [lsort -real $seen]
-        lappend cells [format $format [lindex $seen 0] [lindex $seen end]]
+        lappend cells [format $format {*}[dropout_range $width $name]]
     }
     puts "| $title | [join $cells { | }] |"
 }
@@ -403,8 +484,7 @@ foreach corner $corners {
         set cells {}
         foreach name {phase_margin_deg bleeder_phase_margin_deg} {
             foreach width $widths {
-                set margin [figure $width $label $name]
-                lappend cells [format "%.2f deg%s" $margin [expr {$margin < $margin_limit ? " *" : ""}]]
+                lappend cells [margin_cell [figure $width $label $name]]
             }
         }
         puts "| $corner, $supply V | [join $cells { | }] |"
@@ -432,7 +512,7 @@ foreach corner $corners {
         }
         foreach width $widths {
             lappend cells [format "%.1f kHz" [expr {[figure $width $label bleeder_worst_hz] / 1e3}]]
-            if {[figure $width $label bleeder_crossings] != 1 || [figure $width $label loaded_crossings] != 1} {
+            if {![crossed_once $width $label]} {
                 incr multiple
             }
         }
@@ -452,16 +532,7 @@ foreach {name title} {
 } {
     set cells {}
     foreach width $widths {
-        set least {}
-        foreach corner $corners {
-            foreach supply {1.55 1.95} {
-                set value [figure $width [point_label loop $corner [list vdd=$supply iload=50e-6]] $name]
-                if {$least eq {} || $value < [lindex $least 0]} {
-                    set least [list $value $corner $supply]
-                }
-            }
-        }
-        lappend cells [format "%.2f deg (%s, %s V)" {*}$least]
+        lappend cells [format "%.2f deg (%s, %s V)" {*}[loop_least $width $name]]
     }
     puts "| $title | [join $cells { | }] |"
 }
@@ -471,14 +542,8 @@ foreach {name title} {
 } {
     set cells {}
     foreach width $widths {
-        set seen {}
-        foreach corner $corners {
-            foreach supply {1.55 1.95} {
-                lappend seen [figure $width [point_label loop $corner [list vdd=$supply iload=50e-6]] $name]
-            }
-        }
-        set seen [lsort -real $seen]
-        lappend cells [format "%.1f to %.1f kHz" [expr {[lindex $seen 0] / 1e3}] [expr {[lindex $seen end] / 1e3}]]
+        lassign [loop_range $width $name] lowest highest
+        lappend cells [format "%.1f to %.1f kHz" [expr {$lowest / 1e3}] [expr {$highest / 1e3}]]
     }
     puts "| $title | [join $cells { | }] |"
 }

@@ -2,7 +2,7 @@
 
 buttile is a Magic 8.3 Tcl library that tiles hand-drawn SKY130 leaf cells into matched analog primitives. Each primitive is placed in a common-centroid pattern, framed by dummies and taps, and routed to labelled ports. The library writes the layout and the SPICE subcircuit of every cell from the same placement, so the netlist that LVS compares against is exactly what was drawn.
 
-The library is proved on the supply of a wake-up receiver: a threshold-voltage reference feeding a native-NMOS-pass regulator with a 5-bit trimmed divider and a 100 pF MIM output capacitor. This release holds the tiler core, the leaf cells and all five primitives: the common-centroid pair, the ratioed mirror, the tapped resistor string, the MIM capacitor array and the guard ring. The supply block has its reference and its regulator as hand-written schematics (netlist/vref.spice, and netlist/erramp.spice, passdev.spice, divider.spice, cout.spice and supply.spice) with their benches in signoff/supply.toml, described in doc/vref.rst and doc/supply.rst. No layout of the block is drawn yet, and the regulator's benches run at trim code 16 until the trim search exists. What is not built yet stands in signoff/pending.
+The library is proved on the supply of a wake-up receiver: a threshold-voltage reference feeding a native-NMOS-pass regulator with a 5-bit trimmed divider and a 100 pF MIM output capacitor. This release holds the tiler core, the leaf cells and all five primitives: the common-centroid pair, the ratioed mirror, the tapped resistor string, the MIM capacitor array and the guard ring. The supply block has its reference and its regulator as hand-written schematics (netlist/vref.spice, and netlist/erramp.spice, passdev.spice, divider.spice, cout.spice and supply.spice) with their benches in signoff/supply.toml, described in doc/vref.rst and doc/supply.rst. No layout of the block is drawn yet, and the benches whose rows hold a trimmed output run a trim search in ngspice first. What is not built yet stands in signoff/pending.
 
 ## What you need
 
@@ -131,8 +131,8 @@ gallery_cout, the regulator's 7 by 8 output array with no dummy ring, measures 2
 
 ## The supply block
 
-signoff/supply.toml includes the locked specification of the supply and lists each cell as it is built. The reference cell vref has a schematic and no layout yet (`layout = ""`), so signoff runs its benches on the schematic and holds every row of the reference as pending until the layout exists. Besides the five corners of the specification, the configuration adds two crossings of a process corner with the resistor corner (fs_res_low and sf_res_high), and the reference's saturation and line rows also run on fixed-seed mismatch samples. The regulator's cells are listed the same way, and benches/iq.sp, load.sp, dropout.sp, psrr.sp, loop.sp and slew.sp measure its rows on the schematic at all seven corners, with own rows for the phase margin with the bleeder alone, the amplifier's saturation at VIN 1.55 V and the gate slew both ways. Every row measured on the schematic waits in signoff/pending for the layout, psrr_1k stands there as a miss at the untrimmed code (38.48 dB at fs_res_low and 1.55 V), and the rows of the trim, start-up, step and noise benches wait for those benches, so `signoff run signoff/supply.toml` ends in SIGNOFF OPEN, which `make test` accepts. doc/vref.rst gives the reference's circuit, ports, devices and figures, and doc/supply.rst the regulator's, with its loop and the solver hazard that every regulator bench guards against.
+signoff/supply.toml includes the locked specification of the supply and lists each cell as it is built. The reference cell vref has a schematic and no layout yet (`layout = ""`), so signoff runs its benches on the schematic and holds every row of the reference as pending until the layout exists. Besides the five corners of the specification, the configuration adds two crossings of a process corner with the resistor corner (fs_res_low and sf_res_high), and the reference's saturation and line rows also run on fixed-seed mismatch samples. The regulator's cells are listed the same way, and benches/iq.sp, load.sp, dropout.sp, psrr.sp, loop.sp, slew.sp, trim.sp, settle.sp, startup.sp, step.sp and noise.sp measure its rows on the schematic at all seven corners, with own rows for the phase margin with the bleeder alone, the amplifier's saturation at VIN 1.55 V and the gate slew both ways. benches/trim_search.inc is the trim search that the trim, load, psrr, dropout, settle, startup, step and noise benches include. Every row measured on the schematic waits in signoff/pending for the layout, the load-step stretch row and the gate slew on mismatch samples stand there as misses, and the pass-width and output-MIM faults stand there as faults that the schematic does not catch, so `signoff run signoff/supply.toml` ends in SIGNOFF OPEN, which `make test` accepts. doc/vref.rst gives the reference's circuit, ports, devices and figures, and doc/supply.rst the regulator's, with its loop and the solver hazard that every regulator bench guards against.
 
 ## Studies
 
-The studies under studies/ hold decisions and checks that the benches do not make. studies/passdev_headroom tabulates the gate voltage that the native pass device needs at 5 mA and VIN 1.55 V over width, corner, temperature and p-well bias. studies/vref_spread measures the reference's level over the process corners crossed with the resistor corners, and its mismatch sigma. studies/trim_range sizes the divider so that its trim range under the untrimmable rule covers that spread, and places the planted reference errors from it, and `make test` runs its checks. studies/divider_points sweeps the divider over seven corners for false DC points, which the res_xhigh_po model allows, and exits with an error while any remain (it does, 11 single points); `make test` runs the tests of its script, not the 72-minute study. studies/loop_check compares the loop bench's Tian figure with a broken-loop run at one point. doc/design_review.rst keeps the design review of the plan and the later cases, each with the test, study or pending row that covers it.
+The studies under studies/ hold decisions and checks that the benches do not make. studies/passdev_headroom tabulates the gate voltage that the native pass device needs at 5 mA and VIN 1.55 V over width, corner, temperature and p-well bias. studies/vref_spread measures the reference's level over the process corners crossed with the resistor corners, and its mismatch sigma. studies/trim_range sizes the divider so that its trim range under the untrimmable rule covers that spread, and places the planted reference errors from it, and `make test` runs its checks. studies/divider_points sweeps the divider over seven corners for false DC points, which the res_xhigh_po model allows, and exits with an error while any remain (it does, 11 single points); `make test` runs the tests of its script, not the 72-minute study. studies/loop_check compares the loop bench's Tian figure with a broken-loop run at one point. studies/passdev_width compares pass-device widths of 300, 400 and 600 um on the whole schematic and keeps 600 um. doc/design_review.rst keeps the design review of the plan and the later cases, each with the test, study or pending row that covers it.
