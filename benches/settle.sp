@@ -53,8 +53,11 @@ set trim_rload
 .control
 * solve the running point at the row's VIN and load with the code held, on
 * the circuit loaded afresh by source stepping, and while a node of the
-* divider or of the first stage lies outside the rails, again by a 1 ms
-* transient, then by gmin stepping
+* divider or of the first stage lies outside the rails, or VOUT lies more
+* than 60 mV from 1.2 V, again by a 1 ms transient, then by gmin stepping
+* A DC solution in a dead state would let a dead start-up pass, and source
+* stepping found one with VOUT at 0 V on one of 30 samples at sf_res_high.
+* The 60 mV is five times the row's band.
 let method = 0
 let outside = 1
 while outside and method < 3
@@ -72,22 +75,18 @@ while outside and method < 3
       let outside = 1
     end
   end
+  if abs(v(vout) - 1.2) > 0.06
+    let outside = 1
+  end
   let method = method + outside
 end
 if outside
-  echo "no operating point with the divider and first stage inside the rails"
+  echo "no regulating operating point with the divider and first stage inside the rails"
   quit
 end
 let vout_running_v = v(vout)
 set running = $curplot
 
-* refuse a running point away from regulation
-* A DC solution in a dead state would let a dead start-up pass, so the
-* point must lie within 60 mV, five times the row's band, of 1.2 V.
-if abs(vout_running_v - 1.2) > 0.06
-  echo "the running point is not regulating: vout = $&vout_running_v"
-  quit
-end
 
 * ramp from 0 V on every node, with no operating point and no nodesets
 * A node more than 1 V outside the rails anywhere in the transient, or more

@@ -47,8 +47,9 @@ set trim_rload
 .control
 * solve the final point at VIN 1.8 V and 5 mA with the code held, on
 * the circuit loaded afresh by source stepping, and while a node of the
-* divider or of the first stage lies outside the rails, again by a 1 ms
-* transient, then by gmin stepping
+* divider or of the first stage lies outside the rails, or VOUT lies more
+* than 60 mV from 1.2 V (benches/settle.sp gives the reason), again by a
+* 1 ms transient, then by gmin stepping
 let method = 0
 let outside = 1
 while outside and method < 3
@@ -66,20 +67,18 @@ while outside and method < 3
       let outside = 1
     end
   end
+  if abs(v(vout) - 1.2) > 0.06
+    let outside = 1
+  end
   let method = method + outside
 end
 if outside
-  echo "no operating point with the divider and first stage inside the rails"
+  echo "no regulating operating point with the divider and first stage inside the rails"
   quit
 end
 let vout_final_v = v(vout)
 set final = $curplot
 
-* refuse a final point away from regulation, as benches/settle.sp does
-if abs(vout_final_v - 1.2) > 0.06
-  echo "the final point is not regulating: vout = $&vout_final_v"
-  quit
-end
 
 * ramp from 0 V on every node, with no operating point and no nodesets
 * A node more than 1 V outside the rails anywhere in the transient, or more

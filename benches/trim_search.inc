@@ -15,7 +15,9 @@
 * lies within 0.1 mV of the VOUT closest to 1.2 V. That is the tie rule of the
 * exhaustive sweep too (tests/trim_search.tcl), so two shorted taps give the
 * same code in both. Every code is solved on the circuit loaded afresh by
-* reset and checked against the rails, as in every regulator bench.
+* reset and checked against the rails, as in every regulator bench, and a
+* point with VOUT under 0.6 V, a dead state that the DC solution can find,
+* is solved again in the same way.
 *
 * It leaves trimcode altered to the chosen code, so every later reset of the
 * bench runs at it, and prints trim_code and trim_vout_v (VOUT of the chosen
@@ -61,6 +63,9 @@ while trim_bit >= 1
       if v($node) > v(vin) + 0.2 or v($node) < -0.2
         let outside = 1
       end
+    end
+    if v(vout) < 0.6
+      let outside = 1
     end
     let method = method + outside
   end
@@ -110,6 +115,9 @@ while trim_trial <= trim_high
         if v($node) > v(vin) + 0.2 or v($node) < -0.2
           let outside = 1
         end
+      end
+      if v(vout) < 0.6
+        let outside = 1
       end
       let method = method + outside
     end

@@ -267,11 +267,16 @@ foreach name {runaway_high runaway_low ending_high} {
         {[pick $result vout_error_mv] eq {} && [regexp -all {Initial Transient Solution|transient initial conditions} $log] == 4
             && [string match "*a node left the rails by more than 1 V in every transient*" $log]}
 }
-foreach name {dead away_past} {
-    set result [figures settle $name ${name}_1e-6_0 [list ".param vdd=1.55" ".param iload=0" ".param ramp=1e-6"]]
-    check "$name: settle.sp refuses a running point away from regulation and prints no vout_error_mv" \
-        {[pick $result vout_error_mv] eq {} && [string match "*the running point is not regulating*" [run_log settle ${name}_1e-6_0]]}
-}
+set result [figures settle dead dead_1e-6_0 [list ".param vdd=1.55" ".param iload=0" ".param ramp=1e-6"]]
+check "dead: the trim search refuses VOUT under 0.6 V, and settle.sp prints no vout_error_mv" \
+    {[pick $result vout_error_mv] eq {} && [pick $result trim_code] eq {}
+        && [string match "*trim search: no operating point*" [run_log settle dead_1e-6_0]]}
+set result [figures settle away_past away_past_1e-6_0 [list ".param vdd=1.55" ".param iload=0" ".param ramp=1e-6"]]
+set log [run_log settle away_past_1e-6_0]
+check "away_past: settle.sp solves the running point three times, refuses it away from regulation and prints no vout_error_mv" \
+    {[pick $result vout_error_mv] eq {} && [pick $result trim_code] ne {} && [regexp -all {Transient op started} $log] == 1
+        && [regexp -all {Starting dynamic gmin stepping} $log] == 1
+        && [string match "*no regulating operating point*" $log]}
 set result [figures startup runaway runaway [list ".param vdd=1.8"]]
 set log [run_log startup runaway]
 check "runaway: startup.sp runs three transients and prints no time_us" \

@@ -230,6 +230,17 @@ puts "ends of the range"
 compare all_high 31
 compare all_low 0
 
+# Check that VOUT under 0.6 V at every code stops the search
+puts "dead state"
+set result [trimmed dead_past 1.55 0]
+set channel [open [file join $work trim_dead_past_1.55_0.log]]
+set log [read $channel]
+close $channel
+check "dead_past: every code under 0.6 V, and trim.sp prints neither trim_code nor vout_error_mv" \
+    {![dict exists $result trim_code] && ![dict exists $result vout_error_mv]
+        && [string first "trim search: no operating point" $log] >= 0}
+compare dead_inside 0
+
 # Check that a broken cell prints no code and no error, after ngspice read it
 puts "broken cells"
 foreach {name message} {garbled "Mismatch of .subckt" misnamed "unknown subckt"} {

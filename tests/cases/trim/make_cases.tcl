@@ -126,6 +126,12 @@ trim_standin closer_below [segments] [placed [segments] 9 0.7]
 trim_standin all_high [segments] 0.13
 trim_standin all_low [segments] -0.14
 
+# Hold every code just under 0.6 V, which the search takes for a dead state,
+# then every code just over it
+set nominal [outputs [segments] 0]
+trim_standin dead_past [segments] [expr {0.599 / [lindex $nominal 0] - 1}]
+trim_standin dead_inside [segments] [expr {0.601 / [lindex $nominal 31] - 1}]
+
 # Write a supply under another name, and a cut-off one
 write trim_misnamed "stand-in for the trim test with the wrong subcircuit name, not a design" [list \
     ".param vdd=1.8" \
