@@ -200,3 +200,37 @@ The regulator's schematic was run beyond its rows before it landed. The cases be
      - None yet; the trimmed code lowers the gate there, and the stretch row's case is not an own row.
      - doc/supply.rst (Results); ``buttile:stretch:vin_low_output_well_ground``.
 
+
+Probe of the trim and start-up benches
+--------------------------------------
+
+The trim search and the settle, startup and step benches were run beyond their rows before they landed, on mismatch samples at the worst points and at the crossings. The cases below were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A transient from 0 V fell into the xhigh_po model's false state. With the trapezoidal rule and the default trtol, 5 of the 56 settle cases, all with the 1 us ramp, had taps at tens of volts from one step just after the ramp, and VOUT ended anywhere from 0 V to VIN (-1198 to +354 mV against the row). Which cases failed depended only on the step sequence.
+     - high
+     - The settle and startup benches integrate by gear with trtol=1, which refuses such a step. Each refuses a run with a listed node more than 1 V outside the rails anywhere, or 0.2 V at its end, and runs the transient again with other step settings, printing nothing when every setting fails. The step bench refuses such a run at once.
+     - ``tests/start_benches.tcl`` (spikes past and inside the margin, a run that ends outside the rails) and ``tests/stretch_benches.tcl``; the 56 cases of startup_settles; PROBE_SETTLE_TEXT
+   * - A DC solution at a dead state: on one of 30 samples at sf_res_high, 27 degC, no load and a 1 us ramp, source stepping put the running point at VOUT 0 V while the transient started, so the bench read +1199 mV. A dead running point could as well let a dead start-up pass.
+     - high
+     - The settle and startup benches solve their running point again, by transient and then by gmin stepping, while VOUT lies more than 60 mV from 1.2 V, and print nothing when no method gives a regulating point. The trim search solves again at VOUT under 0.6 V.
+     - ``tests/start_benches.tcl`` (a dead stand-in, and points 60.1 and 59.9 mV from 1.2 V) and ``tests/trim_search.tcl`` (every code just under and just over 0.6 V); the probe rerun above.
+   * - Three shorted taps in a row (15, 16 and 17) make the search return 16 and the 32-code sweep 15, because the search compares only its own neighbours.
+     - low
+     - None. The planted fault shorts two taps, for which both agree.
+     - ``buttile:test:trim_three_taps``, a listed miss of ``tests/trim_search.tcl``.
+   * - On 30 samples at sf_res_high the search reaches code 1, one step from the end of the range.
+     - low
+     - None yet. A sample past the end is for the untrimmable rule of the calibration step to report.
+     - ``buttile:calibration``; doc/supply.rst (Trimmed output).
+   * - A 0 to 5 mA load step in 1 us dips 140 to 171 mV against the 60 mV stretch row, because the dip comes while the gate, slewing at about 0.2 V/us, has moved only about 20 mV.
+     - medium (stretch row)
+     - None yet. The plan's load-tracking bias or pull-up boost is not built.
+     - ``buttile:stretch:load_step_undershoot`` with its figures.

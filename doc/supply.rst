@@ -72,7 +72,7 @@ Every regulator bench therefore solves by source stepping alone (``.options noop
 
 ngspice solves the operating point again for each ac or tran analysis, and that second solve, starting from a solved state, can settle on a false point where a fresh solve does not. The first full signoff run with checked points showed it at two corner points of the loop bench: at tt, 1.95 V and 200 uA, the checked point was correct, and the next solve put the taps at 20 to 48 V and vout at 0.33 V, so the AC runs gave a loop gain of -240 dB and the bench printed no phase margin. On mismatch samples, 4 of 210 PSRR runs read about 0 dB in the same way. A fresh solve repeats exactly, so every solve and every analysis now runs on the circuit loaded afresh by ``reset``, with its alters and the solve method that passed, and gets the point that was checked. ``signoff run signoff/supply.toml`` after that change gave every figure at every corner point. The mismatch probe below repeats the sample runs.
 
-A transient from 0 V can fall into the same false state. In the first runs of the settle bench, with the trapezoidal rule and ngspice's default trtol of 7, one step just after the 1 us ramp threw several taps to tens of volts at once, and they stayed there. Five of the 56 cases failed in this way, with VOUT stuck near 0.2 V or at VIN (``signoff run signoff/supply.toml``, first settle deck). Which cases failed depended only on the step sequence. Gear integration with steps held to 2 us passed all five, but held to 10 us or to 1 us it failed another case. With trtol=1 the truncation error check refuses such a step, and every case checked so far passed on its first transient. The settle, startup and step benches therefore integrate by gear with trtol=1 (settle and startup) and check every listed node over the whole transient, within 1 V of the rails, and at its end, within 0.2 V. Settle and startup run the transient again with other step settings while a node is outside, and print nothing when every setting fails. The step bench prints nothing at once.
+A transient from 0 V can fall into the same false state. In the first runs of the settle bench, with the trapezoidal rule and ngspice's default trtol of 7, one step just after the 1 us ramp threw several taps to tens of volts at once, and they stayed there. Five of the 56 cases failed in this way, with VOUT ending anywhere from 0 V to VIN (``signoff run signoff/supply.toml``, first settle deck). Which cases failed depended only on the step sequence. Gear integration with steps held to 2 us passed all five, but held to 10 us or to 1 us it failed another case. With trtol=1 the truncation error check refuses such a step, and every case checked so far passed on its first transient. The settle, startup and step benches therefore integrate by gear with trtol=1 (settle and startup) and check every listed node over the whole transient, within 1 V of the rails, and at its end, within 0.2 V. Settle and startup run the transient again with other step settings while a node is outside, and print nothing when every setting fails. The step bench prints nothing at once.
 
 Ports
 -----
@@ -414,7 +414,7 @@ The search reads the load off the current source ``iload``, or off the resistor 
 Results
 -------
 
-The figures below come from ``signoff run signoff/supply.toml`` on the schematic, at trim code 16. The corners are the five of the specification and the two crossings with the resistor corner, fs_res_low and sf_res_high, at 27 degC and VIN 1.8 V unless the row sets other values. The whole run, with the three mismatch rows of the probe below, took 6 min 9 s on 8 cores.
+The figures below come from ``signoff run signoff/supply.toml`` on the schematic, within the clean-clone CI run of RUN_NAME. The corners are the five of the specification and the two crossings with the resistor corner, fs_res_low and sf_res_high, at 27 degC and VIN 1.8 V unless the row sets other values. The trim, load, psrr, dropout, settle, startup, step and noise benches run at the code that the trim search finds in each run.
 
 .. list-table::
    :header-rows: 1
@@ -424,50 +424,129 @@ The figures below come from ``signoff run signoff/supply.toml`` on the schematic
      - Limit
      - Worst
      - Where and range
+   * - trimmed_output
+     - -12 to 12 mV
+     - TRIM_WORST
+     - TRIM_WHERE
+   * - trimmed_output_mismatch
+     - -12 to 12 mV
+     - TRIMMM_WORST
+     - TRIMMM_WHERE
    * - quiescent_current
      - at most 60 uA
-     - 39.68 uA
-     - fs_res_low; 24.70 (sf_res_high) to 39.68 uA, 30.88 uA at tt
+     - IQ_WORST
+     - IQ_WHERE
    * - load_regulation
      - at most 4 mV
-     - 0.759 mV
-     - fs_res_low, 1.55 V; 0.198 to 0.759 mV
+     - LOAD_WORST
+     - LOAD_WHERE
    * - vin_low_output
      - at most 1 %
-     - 0.0798 %
-     - fs_res_low; 0.0478 to 0.0798 %
+     - VIN_WORST
+     - VIN_WHERE
    * - psrr_1k
      - at least 40 dB
-     - 38.48 dB, missed
-     - fs_res_low, 1.55 V; fs 1.55 V 42.82 dB, all others 44.79 to 49.37 dB
+     - PSRR_WORST
+     - PSRR_WHERE
    * - phase_margin
      - at least 45 deg
-     - 76.37 deg
-     - fs_res_low, 50 uA, 1.95 V; 56 points up to 85.83 deg
+     - PM_WORST
+     - PM_WHERE
+   * - startup_settles
+     - -12 to 12 mV
+     - SETTLE_WORST
+     - SETTLE_WHERE
    * - phase_margin_bleeder
      - at least 45 deg
-     - 64.05 deg
-     - ff, 1.95 V; up to 67.27 deg
+     - PMB_WORST
+     - PMB_WHERE
    * - amp_saturation
      - at least 20 mV
-     - 43.9 mV
-     - fs_res_low, -20 degC, ``xdrive3``; 21 points up to 396.8 mV
+     - AMP_WORST
+     - AMP_WHERE
+   * - amp_saturation_mismatch
+     - at least 20 mV
+     - AMPMM_WORST
+     - AMPMM_WHERE
    * - gate_slew_up
      - at least 0.2 V/us
-     - 0.209 V/us
-     - sf_res_high; 0.286 V/us at tt
+     - SLEWUP_WORST
+     - SLEWUP_WHERE
    * - gate_slew_down
      - at least 0.2 V/us
-     - 0.227 V/us
-     - sf_res_high; 0.314 V/us at tt
+     - SLEWDN_WORST
+     - SLEWDN_WHERE
+   * - gate_slew_up_mismatch
+     - at least 0.2 V/us
+     - SLEWUPMM_WORST
+     - SLEWUPMM_WHERE
+   * - gate_slew_down_mismatch
+     - at least 0.2 V/us
+     - SLEWDNMM_WORST
+     - SLEWDNMM_WHERE
    * - vin_low_output_well_ground (stretch)
      - at most 1 %
-     - 0.230 %
-     - fs_res_low with the p-well at gnd
+     - WELL_WORST
+     - WELL_WHERE
+   * - load_step_undershoot (stretch)
+     - at most 60 mV
+     - STEP_WORST
+     - STEP_WHERE
+   * - startup_time (stretch)
+     - at most 50 us
+     - START_WORST
+     - START_WHERE
+   * - output_noise (stretch)
+     - none
+     - NOISE_WORST
+     - NOISE_WHERE
 
-Each of these rows waits in ``signoff/pending`` for the block layout, and psrr_1k stands there as a miss. The gate slew up at sf_res_high is only 4.5 % above its row. A tail of three units instead of two gave 0.32 V/us there, but moved the crossover to 385 kHz and cut the bleeder's margin to 55.6 deg, so it was not adopted.
+Every row waits in ``signoff/pending`` for the block layout. The gate slew on mismatch samples at sf_res_high stands there as a miss (Mismatch probe), as does the load-step stretch row. The gate slew up at sf_res_high is only 4.5 % above its row. A tail of three units instead of two gave 0.32 V/us there, but moved the crossover to 385 kHz and cut the bleeder's margin to 55.6 deg, so it was not adopted.
 
-With the p-well at gnd (the stretch row's case, 27 degC) the amplifier's least margin at fs_res_low is -6.5 mV and its gate reaches 1.440 V, so a drive unit leaves saturation there at code 16. That case is not an own row, and it is written down here as a weakness.
+Trimmed output
+~~~~~~~~~~~~~~
+
+The search picks code 16 at tt, and codes from 6 (sf_res_high) to 27 (fs_res_low) at the other corners. The residual at VIN 1.8 V and no load is at most half a step, about 4.5 mV, and VIN and load move VOUT by about 1 mV more. On 30 samples at tt the codes run from 10 to 19. Two more sets of 30 samples were run outside CI at the crossings (``signoff sim signoff/supply.toml trim --schematic --samples 30``): at sf_res_high, 1.95 V and no load the error is -4.49 to +4.90 mV with codes 1 to 9, and at fs_res_low, 1.55 V and 5 mA it is -4.85 to +2.86 mV with codes 21 to 29. Code 1 at sf_res_high is one step from the end of the range, so a sample there that runs a little lower still could reach the end code. The untrimmable decision that would report it belongs to the calibration step (``buttile:calibration``).
+
+The loop bench holds code 16. At the codes that the search picks at the two crossings, 27 at fs_res_low and 6 at sf_res_high, the phase_margin points were run once outside CI: the least margin is 75.53 deg (fs_res_low, 50 uA, 1.95 V; 76.37 deg at code 16) and the bleeder-alone margin 62.13 deg (64.05 deg least at code 16), and at sf_res_high 81.19 and 66.61 deg.
+
+Start-up and settling
+~~~~~~~~~~~~~~~~~~~~~
+
+SETTLE_TEXT
+
+Load step, start-up time and noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+STRETCH_TEXT
+
+Faults
+~~~~~~
+
+Each fault of ``signoff/supply.toml`` is a patch in ``tests/faults`` that signoff applies to a copy of the project, after which it simulates the row that the fault must fail, alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 18 36
+
+   * - Fault
+     - Change
+     - Row
+     - What it did
+   * - vref_no_kick
+     - the reference's four start-up injectors left out
+     - vref_startup_settles
+     - FAULT_KICK
+   * - pass_width_quarter
+     - the pass device keeps 15 of its 60 fingers
+     - vin_low_output
+     - FAULT_PASS
+   * - mim_quarter
+     - the output capacitor keeps 14 of its 56 units
+     - phase_margin
+     - FAULT_MIM
+
+Neither of the two regulator faults is caught, and neither was expected to be. The quarter-width device needs about 0.19 V more gate, which the trimmed second stage still supplies at VIN 1.55 V. A quarter of the output capacitor raises the output pole, which improves the margin. Both stand in ``signoff/pending`` as ``supply:faults:pass_width_quarter`` and ``supply:faults:mim_quarter`` with their figures. The pass device keeps its 600 um on the design's own figures (``studies/passdev_width``): narrower devices change the loop by 0.3 deg at most and cut the room to the 1.40 V gate limit from 120 mV to 85 mV (400 um) and 56 mV (300 um).
 
 PSRR and the trim code
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -500,17 +579,17 @@ At fs_res_low the reference is about 7.8 % above its tt level, so code 16 puts v
      - 1.1629
      - 48.42
 
-The code that the trim search will pick there (26 or 27, closest to 1.2 V) gives about 47 dB, so the miss comes from the untrimmed code. The row stays a miss in ``signoff/pending`` with its figure of 38.48 dB until the trim search of the next issue drives the psrr bench.
+The trim search picks code 27 there, and the psrr bench, which now runs the search, gives 47.33 dB at fs_res_low and 1.55 V, as the scratch run did at that code. The miss came from the untrimmed code, and psrr_1k is met at every corner (Results).
 
 Amplifier at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The amplifier's tightest crossings are low VIN with the slow pfet, at -20 degC, where the gate must rise and the followers sit lowest. ``signoff run signoff/supply.toml`` runs the dropout bench at VIN 1.55 V and 5 mA at every corner at -20, 27 and 85 degC (the amp_saturation row), and the least margin at sf and -20 degC is 154.1 mV (``xpair_ref1``) and at ss and -20 degC 140.1 mV (``xdrive1``). No device left saturation, so the circuit was not changed for it. The least margin of the row, 43.9 mV, is at fs_res_low and -20 degC in ``xdrive3``, where code 16 asks the gate for 1.403 V.
+The amplifier's tightest crossings are low VIN with the slow pfet, at -20 degC, where the gate must rise and the followers sit lowest. ``signoff run signoff/supply.toml`` runs the dropout bench at VIN 1.55 V and 5 mA at every corner at -20, 27 and 85 degC (the amp_saturation row). At code 16 the least margin at sf and -20 degC was 154.1 mV (``xpair_ref1``) and at ss and -20 degC 140.1 mV (``xdrive1``), and the least of the row, 43.9 mV, was at fs_res_low and -20 degC in ``xdrive3``, where code 16 asked the gate for 1.403 V. The trimmed code takes VOUT down to 1.2 V there, and the gate with it to 1.280 V (``studies/passdev_width``), and the least margin of the row is now AMP_WORST_TEXT. No device left saturation, so the circuit was not changed for it.
 
 Mismatch probe
 ~~~~~~~~~~~~~~
 
-The block was probed beyond its rows on 30 fixed-seed mismatch samples, with ``signoff sim signoff/supply.toml BENCH --schematic --samples 30`` and the corner and points below, at the worst nominal point of each bench and at tt. Every one of the 404 runs printed its figures. Between 1 and 5 runs of each set needed the transient solve after source stepping had settled outside the rails, and none needed gmin stepping.
+The block was probed beyond its rows on 30 fixed-seed mismatch samples at trim code 16, before the trim search existed, with ``signoff sim signoff/supply.toml BENCH --schematic --samples 30`` and the corner and points below, at the worst nominal point of each bench and at tt. Every one of the 404 runs printed its figures. Between 1 and 5 runs of each set needed the transient solve after source stepping had settled outside the rails, and none needed gmin stepping.
 
 .. list-table::
    :header-rows: 1
@@ -557,14 +636,34 @@ The block was probed beyond its rows on 30 fixed-seed mismatch samples, with ``s
      - up 0.227 to 0.348 V/us, down 0.254 to 0.380 V/us
      - met
 
-Two cases fail, and each is now an own row on these samples (amp_saturation_mismatch, gate_slew_up_mismatch and gate_slew_down_mismatch in ``signoff/supply.toml``), listed in ``signoff/pending`` as misses. The three amplifier samples under 20 mV are all drive units in samples where the reference runs high and code 16 leaves VOUT at 1.32 to 1.33 V, so the gate must reach 1.41 to 1.43 V. The trim search should take about 0.12 V off the gate there, but that is not shown yet. The slew's sample sigma is 13 % of its mean. The tails mirror the reference's nbias diode with W 2 um, L 1 um units in weak inversion, where threshold mismatch moves a copy's current by roughly that much, so the spread comes from the bias mirror rather than the Miller capacitor. A third tail unit lifts the nominal slew to 0.32 V/us but breaks the plan's rule for the crossover (Results). A mirror in strong inversion is the change still to try. The PSRR runs that read about 0 dB before the fresh-load change (tt sample 17 and sf_res_high samples 8, 17 and 20 at 1.55 V) all read correctly now.
+Two cases fail, and each is now an own row on these samples (amp_saturation_mismatch, gate_slew_up_mismatch and gate_slew_down_mismatch in ``signoff/supply.toml``), listed in ``signoff/pending`` as misses. The three amplifier samples under 20 mV were all drive units in samples where the reference runs high and code 16 left VOUT at 1.32 to 1.33 V, so the gate had to reach 1.41 to 1.43 V. With the trim search in the dropout bench the same 30 samples at fs_res_low and -20 degC keep at least 151.6 mV (``signoff run signoff/supply.toml`` with the dropout bench of commit 9013fd0, when the row still ran there), and the own row has moved to fs and 85 degC, the row's least nominal point with the trimmed code. The slew's sample sigma is 13 % of its mean. The tails mirror the reference's nbias diode with W 2 um, L 1 um units in weak inversion, where threshold mismatch moves a copy's current by roughly that much, so the spread comes from the bias mirror rather than the Miller capacitor. A third tail unit lifts the nominal slew to 0.32 V/us but breaks the plan's rule for the crossover (Results). A mirror in strong inversion is the change still to try. The PSRR runs that read about 0 dB before the fresh-load change (tt sample 17 and sf_res_high samples 8, 17 and 20 at 1.55 V) all read correctly now.
+
+The trim and start-up benches were probed the same way, outside CI:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 30 22
+
+   * - Bench
+     - Corner and points
+     - Samples (least to greatest)
+     - Against the row
+   * - trim
+     - sf_res_high, 1.95 V, no load
+     - -4.49 to +4.90 mV, codes 1 to 9
+     - met
+   * - trim
+     - fs_res_low, 1.55 V, 5 mA
+     - -4.85 to +2.86 mV, codes 21 to 29
+     - met
+PROBE_SETTLE_ROWS
 
 Slow ramp
 ~~~~~~~~~
 
-Start-up is the next issue's binding row, but the block was ramped once here as a probe: VIN from 0 to 1.55 V in 10 ms, a transient from 0 V on every node (``uic``, no nodesets), at tt, at -20 and 27 degC, with no load and with 240 ohm. VOUT was 1.2171 and 1.2174 V at -20 degC and 1.1997 and 1.1999 V at 27 degC at 12 ms, 2 ms after the ramp's end, within 0.1 mV of its value at 11 ms, so the block started in all four cases. These runs were made outside signoff on its deck header, and the other corners and the 1 us ramp were not run.
+Before the settle bench existed, the block was ramped once as a probe at code 16: VIN from 0 to 1.55 V in 10 ms, a transient from 0 V on every node (``uic``, no nodesets), at tt, at -20 and 27 degC, with no load and with 240 ohm. VOUT was 1.2171 and 1.2174 V at -20 degC and 1.1997 and 1.1999 V at 27 degC at 12 ms, 2 ms after the ramp's end, within 0.1 mV of its value at 11 ms, so the block started in all four cases. These runs were made outside signoff on its deck header, and the other corners and the 1 us ramp were not run.
 
 Open items
 ----------
 
-``signoff/pending`` holds what is not met: the rows above until the layout exists, the PSRR miss at code 16, the amplifier-saturation and gate-slew misses on mismatch samples, the trim, start-up, step, startup-time and noise benches of the next issue, the layouts of erramp, passdev, divider and cout with the leaves they need, the pass-device and MIM faults, the hand equations (``buttile:handcalc``) and the solver hazard (``buttile:solver``).
+``signoff/pending`` holds what is not met: every row above until the layout exists, the gate-slew misses on mismatch samples, the load-step stretch row, the two regulator faults that the schematic does not catch, the divider's faults, the layouts of erramp, passdev, divider and cout with the leaves they need, the calibration step, the hand equations (``buttile:handcalc``), the solver hazard (``buttile:solver``) and the three-tap case of the trim search (``buttile:test:trim_three_taps``).

@@ -53,12 +53,8 @@ if {!([info exists argv0] && [file normalize $argv0] eq [file normalize [info sc
 }
 
 # start ngspice as signoff does
-set init [file join $scratch init]
-file mkdir $init
-set channel [open [file join $init .spiceinit] w]
-puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
-close $channel
-set env(SPICE_USERINIT_DIR) $init
+source [file join [file dirname [file normalize [info script]]] .. .. tests check.tcl]
+signoff_spiceinit $scratch
 
 # run the lone device
 set log [file join $scratch gate_ac.log]

@@ -402,6 +402,18 @@ foreach width $widths {
 }
 
 # print the tables
+# name the columns of the two loop tables
+proc loop_names {} {
+    global widths
+    set names {}
+    foreach kind {{50 uA} bleeder} {
+        foreach width $widths {
+            lappend names "$kind $width um"
+        }
+    }
+    return $names
+}
+
 proc header {first names} {
     puts "| $first | [join $names { | }] |"
     puts "|---|[string repeat {---|} [llength $names]]"
@@ -470,14 +482,7 @@ foreach {name title format} {
 puts ""
 puts "Phase margin at 50 uA (phase_margin_deg) and with the bleeder alone (bleeder_phase_margin_deg), 27 degC, * under $margin_limit deg"
 puts ""
-set names {}
-foreach width $widths {
-    lappend names "50 uA $width um"
-}
-foreach width $widths {
-    lappend names "bleeder $width um"
-}
-header point $names
+header point [loop_names]
 foreach corner $corners {
     foreach supply {1.55 1.95} {
         set label [point_label loop $corner [list vdd=$supply iload=50e-6]]
@@ -494,14 +499,7 @@ foreach corner $corners {
 puts ""
 puts "Crossover at 50 uA (crossover_hz) and with the bleeder alone (frequency of the least margin), 27 degC"
 puts ""
-set names {}
-foreach width $widths {
-    lappend names "50 uA $width um"
-}
-foreach width $widths {
-    lappend names "bleeder $width um"
-}
-header point $names
+header point [loop_names]
 set multiple 0
 foreach corner $corners {
     foreach supply {1.55 1.95} {
