@@ -61,10 +61,10 @@ while outside and method < 3
   reset
   alter vsupply dc = 1.8
   if method = 1
-    optran 0 0 0 100n 1m 0
+    optran 0 0 0 1u 1m 0
   end
   if method = 2
-    optran 0 1 0 100n 1m 0
+    optran 0 1 0 1u 1m 0
   end
   op
   let outside = 0
@@ -90,10 +90,10 @@ while outside and method < 3
   reset
   alter vsupply dc = 1.55
   if method = 1
-    optran 0 0 0 100n 1m 0
+    optran 0 0 0 1u 1m 0
   end
   if method = 2
-    optran 0 1 0 100n 1m 0
+    optran 0 1 0 1u 1m 0
   end
   op
   let outside = 0

@@ -50,10 +50,10 @@ let outside = 1
 while outside and method < 3
   reset
   if method = 1
-    optran 0 0 0 100n 1m 0
+    optran 0 0 0 1u 1m 0
   end
   if method = 2
-    optran 0 1 0 100n 1m 0
+    optran 0 1 0 1u 1m 0
   end
   op
   let outside = 0
@@ -73,12 +73,12 @@ end
 * load the circuit afresh for the analysis, with the method that passed
 reset
 if method = 1
-  optran 0 0 0 100n 1m 0
+  optran 0 0 0 1u 1m 0
 end
 if method = 2
-  optran 0 1 0 100n 1m 0
+  optran 0 1 0 1u 1m 0
 end
-ac dec 200 10m 1g
+ac dec 100 10m 1g
 let tv = -v(vout)/v(sense)
 set voltage = $curplot
 * load the circuit afresh for the analysis, with the method that passed
@@ -86,12 +86,12 @@ reset
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 if method = 1
-  optran 0 0 0 100n 1m 0
+  optran 0 0 0 1u 1m 0
 end
 if method = 2
-  optran 0 1 0 100n 1m 0
+  optran 0 1 0 1u 1m 0
 end
-ac dec 200 10m 1g
+ac dec 100 10m 1g
 let ti = (1 + i(vprobe))/(-i(vprobe))
 let t = ({$voltage}.tv*ti - 1)/({$voltage}.tv + ti + 2)
 set loaded = $curplot
@@ -106,10 +106,10 @@ while outside and method < 3
   reset
   alter isink dc = 0
   if method = 1
-    optran 0 0 0 100n 1m 0
+    optran 0 0 0 1u 1m 0
   end
   if method = 2
-    optran 0 1 0 100n 1m 0
+    optran 0 1 0 1u 1m 0
   end
   op
   let outside = 0
@@ -128,12 +128,12 @@ end
 reset
 alter isink dc = 0
 if method = 1
-  optran 0 0 0 100n 1m 0
+  optran 0 0 0 1u 1m 0
 end
 if method = 2
-  optran 0 1 0 100n 1m 0
+  optran 0 1 0 1u 1m 0
 end
-ac dec 200 10m 1g
+ac dec 100 10m 1g
 let tv = -v(vout)/v(sense)
 set voltage = $curplot
 * load the circuit afresh for the analysis, with the method that passed
@@ -142,12 +142,12 @@ alter isink dc = 0
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 if method = 1
-  optran 0 0 0 100n 1m 0
+  optran 0 0 0 1u 1m 0
 end
 if method = 2
-  optran 0 1 0 100n 1m 0
+  optran 0 1 0 1u 1m 0
 end
-ac dec 200 10m 1g
+ac dec 100 10m 1g
 let ti = (1 + i(vprobe))/(-i(vprobe))
 let t = ({$voltage}.tv*ti - 1)/({$voltage}.tv + ti + 2)
 set bleeder = $curplot

@@ -59,10 +59,10 @@ let outside = 1
 while outside and method < 3
   reset
   if method = 1
-    optran 0 0 0 100n 1m 0
+    optran 0 0 0 1u 1m 0
   end
   if method = 2
-    optran 0 1 0 100n 1m 0
+    optran 0 1 0 1u 1m 0
   end
   op
   let outside = 0
@@ -82,10 +82,10 @@ end
 * load the circuit afresh for the analysis, with the method that passed
 reset
 if method = 1
-  optran 0 0 0 100n 1m 0
+  optran 0 0 0 1u 1m 0
 end
 if method = 2
-  optran 0 1 0 100n 1m 0
+  optran 0 1 0 1u 1m 0
 end
 ac lin 1 1k 1k
 let psrr_1k_db = -db(v(vout)/v(vin))

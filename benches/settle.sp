@@ -63,10 +63,10 @@ let outside = 1
 while outside and method < 3
   reset
   if method = 1
-    optran 0 0 0 100n 1m 0
+    optran 0 0 0 1u 1m 0
   end
   if method = 2
-    optran 0 1 0 100n 1m 0
+    optran 0 1 0 1u 1m 0
   end
   op
   let outside = 0
@@ -86,7 +86,6 @@ if outside
 end
 let vout_running_v = v(vout)
 set running = $curplot
-
 
 * ramp from 0 V on every node, with no operating point and no nodesets
 * A node more than 1 V outside the rails anywhere in the transient, or more

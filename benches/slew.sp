@@ -45,10 +45,10 @@ let outside = 1
 while outside and method < 3
   reset
   if method = 1
-    optran 0 0 0 100n 1m 0
+    optran 0 0 0 1u 1m 0
   end
   if method = 2
-    optran 0 1 0 100n 1m 0
+    optran 0 1 0 1u 1m 0
   end
   op
   let outside = 0
@@ -66,10 +66,10 @@ end
 * load the circuit afresh for the analysis, with the method that passed
 reset
 if method = 1
-  optran 0 0 0 100n 1m 0
+  optran 0 0 0 1u 1m 0
 end
 if method = 2
-  optran 0 1 0 100n 1m 0
+  optran 0 1 0 1u 1m 0
 end
 tran 2n 42u 0 5n
 

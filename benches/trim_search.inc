@@ -52,10 +52,10 @@ while trim_bit >= 1
       alter iload dc = 0
     end
     if method = 1
-      optran 0 0 0 100n 1m 0
+      optran 0 0 0 1u 1m 0
     end
     if method = 2
-      optran 0 1 0 100n 1m 0
+      optran 0 1 0 1u 1m 0
     end
     op
     let outside = 0
@@ -104,10 +104,10 @@ while trim_trial <= trim_high
         alter iload dc = 0
       end
       if method = 1
-        optran 0 0 0 100n 1m 0
+        optran 0 0 0 1u 1m 0
       end
       if method = 2
-        optran 0 1 0 100n 1m 0
+        optran 0 1 0 1u 1m 0
       end
       op
       let outside = 0
