@@ -26,7 +26,7 @@ Findings on the plan
      - Compensating at the gate node needs about 290 pF for a 300 Hz dominant pole, because the node is about 1.85 Mohm. A 10 pF capacitor instead crosses over at 2.2 MHz, next to the output pole at 50 uA, for about 17 degrees of phase margin, and the large capacitor slews the gate at only 2.5 to 7 mV/us.
      - high
      - The second stage is Miller-compensated with a few pF and a nulling resistor. The crossover stays near 300 kHz and below half the output pole at every load, bleeder alone included. The gate must slew at 0.2 V/us or more, the 1 kHz loop-gain target is 49.5 dB, and the loop bench prints the no-load margin as its own figure.
-     - ``benches/loop.sp`` prints the margin, the crossover, the DC and 1 kHz loop gains and the bleeder-alone margin at every point of the phase_margin row, and ``benches/slew.sp`` the gate slew both ways. On the schematic ``signoff run signoff/supply.toml`` gives 76.37 to 85.83 deg over 56 points, crossovers of 191 to 359 kHz, at least 64.05 deg with the bleeder alone (own row phase_margin_bleeder) and gate slews of at least 0.209 V/us up and 0.227 V/us down (own rows gate_slew_up and gate_slew_down, sf_res_high), with a 3.64 pF MIM Miller capacitor and a nulling resistor (doc/supply.rst, Loop). The 1 kHz loop gain is 44 to 51 dB, below the 49.5 dB target at most points, and 39.3 dB at fs_res_low, 5 mA and 1.55 V, where code 16 leaves the pass device 0.26 V; psrr_1k misses only there (38.48 dB, 47 dB at the code that gives 1.2 V). The rows wait in ``supply:spec:phase_margin``, ``supply:spec:psrr_1k`` and the own rows' pending entries for the layout, and ``buttile:cell:erramp`` and ``buttile:fault:mim_quarter`` stay open.
+     - ``benches/loop.sp`` prints the margin, the crossover, the DC and 1 kHz loop gains and the bleeder-alone margin at every point of the phase_margin row, and ``benches/slew.sp`` the gate slew both ways. On the schematic ``signoff run signoff/supply.toml`` gives 76.37 to 85.83 deg over 56 points, crossovers of 191 to 359 kHz, at least 64.05 deg with the bleeder alone (own row phase_margin_bleeder) and gate slews of at least 0.209 V/us up and 0.227 V/us down (own rows gate_slew_up and gate_slew_down, sf_res_high), with a 3.64 pF MIM Miller capacitor and a nulling resistor (doc/supply.rst, Loop). The 1 kHz loop gain is 44 to 51 dB, below the 49.5 dB target at most points, and 39.3 dB at fs_res_low, 5 mA and 1.55 V, where code 16 leaves the pass device 0.26 V; psrr_1k missed only there at code 16 (38.48 dB) and is met at every corner at the trimmed code, 43.91 dB least. The rows wait in ``supply:spec:phase_margin``, ``supply:spec:psrr_1k`` and the own rows' pending entries for the layout, and ``buttile:cell:erramp`` stays open. The ``mim_quarter`` fault is run on the schematic and not caught (``supply:faults:mim_quarter``).
    * - 3
      - With taps 16 and 17 shorted, codes 16 and 17 give the same output and the range shrinks by 0.6 %. Every case still trims to within half a step. The trimmed_output row cannot catch the fault, and the binary search and the exhaustive sweep can choose different codes of the tied pair.
      - high
@@ -36,7 +36,7 @@ Findings on the plan
      - Probes on libs.tech/ngspice give a native gate of 1.442 V (sf) to 1.615 V (fs) at 200 um and 5 mA, about 0.2 V above libs.tech/combined, the model set that signoff simulates. The plan did not name its model set, and its 60 mV figure for the quarter-width fault was wrong on either set.
      - medium
      - The plan names libs.tech/combined and tabulates the native at 600 and 150 um, at 27 and -20 degC and with the p-well at gnd. At 600 um the gate needs at most 1.283 V (fs, -20 degC). The corner-crossing run repeats the dropout bench once on libs.tech/ngspice and records the difference.
-     - ``studies/passdev_headroom`` reproduces every figure of that table on libs.tech/combined. ``benches/dropout.sp`` runs the block at VIN 1.55 V and 5 mA on libs.tech/combined and prints vout_shift_pct, the gate voltage and the amplifier's least saturation margin: at code 16 the shift is at most 0.0798 % and the gate at most 1.403 V (fs_res_low, -20 degC, where VOUT sits at 1.30 V untrimmed), and with the p-well at gnd the shift is 0.230 % (``signoff run signoff/supply.toml``). The repeat on libs.tech/ngspice is not run yet. ``buttile:cell:passdev``, ``supply:spec:vin_low_output``, ``buttile:stretch:vin_low_output_well_ground``, ``buttile:crossings``
+     - ``studies/passdev_headroom`` reproduces every figure of that table on libs.tech/combined. ``benches/dropout.sp`` runs the block at VIN 1.55 V and 5 mA on libs.tech/combined and prints vout_shift_pct, the gate voltage and the amplifier's least saturation margin: at code 16 the shift was at most 0.0798 % and the gate at most 1.403 V (fs_res_low, -20 degC, where VOUT sat at 1.30 V untrimmed), and with the p-well at gnd the shift was 0.230 %. At the trimmed code the shift is at most 0.0532 % (sf_res_high) and the gate needs at most 1.280 V (fs_res_low, -20 degC, ``studies/passdev_width``), and with the p-well at gnd the shift is 0.0618 % (fs_res_low) (``signoff run signoff/supply.toml``). The repeat on libs.tech/ngspice is not run yet. ``buttile:cell:passdev``, ``supply:spec:vin_low_output``, ``buttile:stretch:vin_low_output_well_ground``, ``buttile:crossings``
    * - 5
      - In a 32-tap string of one unit per segment, each segment's centroid is its own unit. As one group a correct string fails the centroid check, and one by one the check passes trivially, even for a tiler patched to scramble the order.
      - medium
@@ -74,7 +74,7 @@ These cases were raised against the plan after its review. Each was run as far a
    * - 1. A regulator that never starts can pass every binding row, because those rows are taken at an operating point that the solver or a nodeset puts in the running state. The only start-up bench uses a 1 us ramp at 27 degC and feeds a stretch row.
      - Yes, by reading the plan. No binding row is a start-up transient. It cannot be simulated, because no regulator exists yet.
      - A gating row. The transient starts from 0 V on every node with no nodesets, and VIN ramps to 1.55 V in 1 us and in 10 ms, at tt, ss, ff, sf and fs, at 27 and -20 degC, with no load and with 5 mA (a 240 ohm resistor). VOUT must stay within 12 mV, the trimmed_output band, of the running-state operating point of the same case from 1 ms to 2 ms after the ramp ends. That point is a separate DC solution with the corner's trimmed code and the reference loops held on by nodesets. The 1 ms is 20 times the 50 us start-up target and 5 times the gate-charging time of finding 6, so a slow start-up passes and a dead one cannot, and the second millisecond catches a loop that comes up and then collapses.
-     - ``benches/settle.sp`` runs the row for the regulator: a transient from 0 V on every node (``uic``, no nodesets), VIN ramped to 1.55 V in 1 us and in 10 ms, the load as a resistor, and VOUT compared from 1 to 2 ms after the ramp with a DC solution of the same deck at the trimmed code. That point is the checked solve of every bench rather than one held on by nodesets, and the bench refuses it unless VOUT lies within 60 mV of 1.2 V, so a dead DC solution cannot let a dead start pass. All 56 cases (seven corners) are met on the schematic (SETTLE_RESULT). The first runs showed the transient falling into the xhigh_po model's false state (doc/supply.rst, Simulation hazard), so the bench integrates by gear with trtol=1, refuses a run with a node outside the rails, and tries other step settings. ``tests/start_benches.tcl`` holds the window, the worst pick in both orders, the limits and the refusals to stand-ins. ``supply:spec:startup_settles`` waits for the layout. The reference has the same transient already: ``benches/vref_startup.sp`` ramps VIN to 1.55 V in 1 us and 10 ms from 0 V on every node with no nodesets, at every corner at -20 and 27 degC, and compares vref with the same deck's DC solution from 1 ms to 2 ms after the ramp. The own row vref_startup_settles holds it within 1 mV, and ``signoff run signoff/supply.toml`` gives at most 0.0561 mV in all 28 cases on the schematic (the five corners and the two resistor crossings). The ``vref_no_kick`` fault of ``signoff/supply.toml`` leaves out the start-up injectors and fails that row in 11 of the 28 cases in the same run, by up to -443.8 mV, while the DC solution still finds the running state.
+     - ``benches/settle.sp`` runs the row for the regulator: a transient from 0 V on every node (``uic``, no nodesets), VIN ramped to 1.55 V in 1 us and in 10 ms, the load as a resistor, and VOUT compared from 1 to 2 ms after the ramp with a DC solution of the same deck at the trimmed code. That point is the checked solve of every bench rather than one held on by nodesets, and the bench refuses it unless VOUT lies within 60 mV of 1.2 V, so a dead DC solution cannot let a dead start pass. All 56 cases (seven corners) are met on the schematic (+0.060 to +0.093 mV against 12 mV, in the clean-clone CI run of commit 9460e0b). The first runs showed the transient falling into the xhigh_po model's false state (doc/supply.rst, Simulation hazard), so the bench integrates by gear with trtol=1, refuses a run with a node outside the rails, and tries other step settings. ``tests/start_benches.tcl`` holds the window, the worst pick in both orders, the limits and the refusals to stand-ins. ``supply:spec:startup_settles`` waits for the layout. The reference has the same transient already: ``benches/vref_startup.sp`` ramps VIN to 1.55 V in 1 us and 10 ms from 0 V on every node with no nodesets, at every corner at -20 and 27 degC, and compares vref with the same deck's DC solution from 1 ms to 2 ms after the ramp. The own row vref_startup_settles holds it within 1 mV, and ``signoff run signoff/supply.toml`` gives at most 0.0561 mV in all 28 cases on the schematic (the five corners and the two resistor crossings). The ``vref_no_kick`` fault of ``signoff/supply.toml`` leaves out the start-up injectors and fails that row in 11 of the 28 cases in the same run, by up to -443.8 mV, while the DC solution still finds the running state.
    * - 2. The quarter-width pass device still regulates at VIN 1.55 V, so the fault is not caught. At 150 um the gate needs 1.442 V at fs, which leaves the second stage 108 mV of pull-up.
      - Yes, as far as the device shows. At 150 um the gate needs 1.303 to 1.442 V at 27 degC, 108 to 247 mV below VIN, and tt, ff and sf stay under the 1.40 V limit. With the gate at the rail the device could still hold 1.28 to 1.37 V. Whether the second stage absorbs the fault cannot be shown until it is built.
      - The pass device stays at 600 um, because a design is not made weaker so that a fault gets caught. The suggested 300 um meets the 1.40 V limit (at most 1.346 V at fs and -20 degC) and its quarter (8 fingers) fails the row at tt, ss and fs even with an ideal pull-up. It halves the margin to that limit, though, and takes the gate to 1.403 V at fs with the p-well at gnd. The fault is run on the schematic in step 3 and listed as a miss if the row passes.
@@ -197,8 +197,8 @@ The regulator's schematic was run beyond its rows before it landed. The cases be
      - own rows gate_slew_up and gate_slew_down; the mismatch probe in doc/supply.rst.
    * - With the p-well at gnd at fs_res_low and 27 degC, the amplifier's least margin is -6.5 mV at code 16 (gate 1.440 V), so a drive unit leaves saturation in the stretch row's case.
      - low
-     - None yet; the trimmed code lowers the gate there, and the stretch row's case is not an own row.
-     - doc/supply.rst (Results); ``buttile:stretch:vin_low_output_well_ground``.
+     - None in the circuit. The dropout bench now runs at the trimmed code, which lowers the gate there.
+     - At the trimmed code the dropout bench with the p-well at gnd keeps 117.6 mV of amplifier margin at fs_res_low, 27 degC (``xdrive1``, gate 1.322 V; the stretch row's run in ``signoff run signoff/supply.toml``). ``buttile:stretch:vin_low_output_well_ground``.
 
 
 Probe of the trim and start-up benches
@@ -217,11 +217,11 @@ The trim search and the settle, startup and step benches were run beyond their r
    * - A transient from 0 V fell into the xhigh_po model's false state. With the trapezoidal rule and the default trtol, 5 of the 56 settle cases, all with the 1 us ramp, had taps at tens of volts from one step just after the ramp, and VOUT ended anywhere from 0 V to VIN (-1198 to +354 mV against the row). Which cases failed depended only on the step sequence.
      - high
      - The settle and startup benches integrate by gear with trtol=1, which refuses such a step. Each refuses a run with a listed node more than 1 V outside the rails anywhere, or 0.2 V at its end, and runs the transient again with other step settings, printing nothing when every setting fails. The step bench refuses such a run at once.
-     - ``tests/start_benches.tcl`` (spikes past and inside the margin, a run that ends outside the rails) and ``tests/stretch_benches.tcl``; the 56 cases of startup_settles; PROBE_SETTLE_TEXT
+     - ``tests/start_benches.tcl`` (spikes past and inside the margin, a run that ends outside the rails) and ``tests/stretch_benches.tcl``; the 56 cases of startup_settles; and 30 samples each at sf_res_high (27 degC, no load, 1 us ramp), ss (27 degC, 5 mA, 1 us ramp) and ss (-20 degC, no load, 10 ms ramp), all met (doc/supply.rst, Mismatch probe)
    * - A DC solution at a dead state: on one of 30 samples at sf_res_high, 27 degC, no load and a 1 us ramp, source stepping put the running point at VOUT 0 V while the transient started, so the bench read +1199 mV. A dead running point could as well let a dead start-up pass.
      - high
      - The settle and startup benches solve their running point again, by transient and then by gmin stepping, while VOUT lies more than 60 mV from 1.2 V, and print nothing when no method gives a regulating point. The trim search solves again at VOUT under 0.6 V.
-     - ``tests/start_benches.tcl`` (a dead stand-in, and points 60.1 and 59.9 mV from 1.2 V) and ``tests/trim_search.tcl`` (every code just under and just over 0.6 V); the probe rerun above.
+     - ``tests/start_benches.tcl`` (a dead stand-in, and points 60.1 and 59.9 mV from 1.2 V) and ``tests/trim_search.tcl`` (every code just under and just over 0.6 V); the rerun of the sf_res_high samples, where sample 12 reads 0.094 mV.
    * - Three shorted taps in a row (15, 16 and 17) make the search return 16 and the 32-code sweep 15, because the search compares only its own neighbours.
      - low
      - None. The planted fault shorts two taps, for which both agree.

@@ -68,7 +68,7 @@ Simulation hazard
 
 The res_xhigh_po model's resistance falls to zero and then turns negative some tens of volts across a body, beyond which it runs in a constant-current regime. The divider's string is long and lightly loaded, and ngspice can settle there on a false DC point: taps at tens of volts, ``cm`` near 1e8 V, vout near vin or near 0.3 V. studies/divider_points sweeps the divider alone over seven corners and still finds 11 single false sweep points, none of them at a fresh operating point, and exits with an error. Clamps on the taps, nodesets, a larger iteration limit and 200 source steps were tried on the block and did not remove the false points. A transient of 20 us from zero was not yet settled (the PSRR read 5 dB off), and one of 1 ms was.
 
-Every regulator bench therefore solves by source stepping alone (``.options noopiter gminsteps=0``) and checks the point: vout, fb, the gate node, ``cm``, ``comp``, ``first``, ``first_b`` and all 32 taps must lie between 0.2 V below gnd and 0.2 V above vin. While a node lies outside, the bench solves again, first by a transient from zero whose state after 1 ms is taken as the point, then by gmin stepping. After three failed solves it prints a message and no figure, so signoff fails the run. Where a point came from the transient, signoff notes that the bench's operating point converged only by ngspice's transient fallback; the rail check is what the bench holds it to, and the 1 ms transient is 50 times the 20 us that left the PSRR 5 dB off. ``tests/solve_nodes.tcl`` checks that every node in each check list is a net of the netlists, since ngspice skips a test on a missing node with only a warning.
+Every regulator bench therefore solves by source stepping alone (``.options noopiter gminsteps=0``) and checks the point: vout, fb, the gate node, ``cm``, ``comp``, ``first``, ``first_b`` and all 32 taps must lie between 0.2 V below gnd and 0.2 V above vin. While a node lies outside, the bench solves again, first by a transient from zero whose state after 1 ms is taken as the point, then by gmin stepping. After three failed solves it prints a message and no figure, so signoff fails the run. Where a point came from the transient, signoff notes that the bench's operating point converged only by ngspice's transient fallback; the rail check is what the bench holds it to, and the 1 ms transient is 50 times the 20 us that left the PSRR 5 dB off. The transient's steps are held to 1 us. On sample 10 of the trim rows at tt, where source stepping found a false point at every code, 1 us steps gave the trimmed error within 0.11 uV of 100 ns steps in 2.4 times less time (three ngspice runs of the CI deck outside signoff). ``tests/solve_nodes.tcl`` checks that every node in each check list is a net of the netlists, since ngspice skips a test on a missing node with only a warning.
 
 ngspice solves the operating point again for each ac or tran analysis, and that second solve, starting from a solved state, can settle on a false point where a fresh solve does not. The first full signoff run with checked points showed it at two corner points of the loop bench: at tt, 1.95 V and 200 uA, the checked point was correct, and the next solve put the taps at 20 to 48 V and vout at 0.33 V, so the AC runs gave a loop gain of -240 dB and the bench printed no phase margin. On mismatch samples, 4 of 210 PSRR runs read about 0 dB in the same way. A fresh solve repeats exactly, so every solve and every analysis now runs on the circuit loaded afresh by ``reset``, with its alters and the solve method that passed, and gets the point that was checked. ``signoff run signoff/supply.toml`` after that change gave every figure at every corner point. The mismatch probe below repeats the sample runs.
 
@@ -249,7 +249,7 @@ The loop has one dominant pole, set by the Miller capacitor at ``first``, and th
 
 The crossover lies at 191 to 359 kHz over the corners. At tt it stays below half of the output pole even with the bleeder alone (269 kHz against 0.64 MHz), and the fb pole (3.47 MHz) lies well above it. The output pole at the other corners was not worked out; the bleeder-alone margin of at least 64 deg at every corner stands for it. A rough estimate from the pair alone, half the side's gm (7.55 uS) over the Miller capacitor times the divider ratio and the follower gain, gives about 160 kHz, while the bench gives 248 to 269 kHz at tt. The common-mode resistors account for most of the difference: ``first`` is held near still by the Miller capacitor, so ``first_b`` swings, ``cm`` follows at half its swing, and the loads on the ``first`` side return that as current, much as a mirror load would. The ``cm`` node carries the eight loads' gates (about 48 fF each) behind about 1 Mohm, which puts a pole near 0.4 MHz where this doubling fades. This estimate was not checked further, and the hand equations are still open (``buttile:handcalc``).
 
-``benches/loop.sp`` breaks the loop with a Tian probe between vout and sense and prints the phase margin at the worst 0 dB crossing, the crossover (the last fall through 0 dB), the loop gain at DC and at 1 kHz, and the margin with the bleeder as the only load. The figures at tt from ``signoff run signoff/supply.toml``:
+``benches/loop.sp`` breaks the loop with a Tian probe between vout and sense, sweeps 100 points a decade from 10 mHz to 1 GHz, and prints the phase margin at the worst 0 dB crossing, the crossover (the last fall through 0 dB), the loop gain at DC and at 1 kHz, and the margin with the bleeder as the only load. The figures at tt below come from ``signoff run signoff/supply.toml`` when the bench still swept 200 points a decade. At tt, 1.8 V and 1 mA the 100-point sweep gives the same margin (84.329 deg), crossover (261.24 kHz) and bleeder-alone margin (65.173 deg) to the digits shown (``signoff sim signoff/supply.toml loop --schematic``).
 
 .. list-table::
    :header-rows: 1
@@ -319,7 +319,7 @@ The crossover lies at 191 to 359 kHz over the corners. At tt it stays below half
      - 48.1
      - 64.8
 
-Over all 56 points of the phase_margin row (seven corners, four loads, two supplies) the margin is 76.37 to 85.83 deg, least at fs_res_low, 50 uA and 1.95 V, and the crossover is 190.8 kHz (sf_res_high, 5 mA, 1.55 V) to 359.4 kHz (fs_res_low, 200 uA, 1.95 V). The margin with the bleeder alone is 64.05 to 67.27 deg, least at ff and 1.95 V. The DC loop gain is 46 to 63 dB and the 1 kHz loop gain 44 to 51 dB everywhere except at fs_res_low, 5 mA and 1.55 V, where code 16 leaves vout at 1.295 V and the pass device 0.26 V of drain-source voltage: 39.7 and 39.3 dB there. The 1 kHz figure is under the plan's 49.5 dB target at most points; the PSRR row, which that target serves, is met everywhere but at that one point (Results).
+Over all 56 points of the phase_margin row (seven corners, four loads, two supplies) the margin is 76.37 to 85.83 deg, least at fs_res_low, 50 uA and 1.95 V, and the crossover is 190.8 kHz (sf_res_high, 5 mA, 1.55 V) to 359.4 kHz (fs_res_low, 200 uA, 1.95 V). The margin with the bleeder alone is 64.05 to 67.27 deg, least at ff and 1.95 V. The DC loop gain is 46 to 63 dB and the 1 kHz loop gain 44 to 51 dB everywhere except at fs_res_low, 5 mA and 1.55 V, where code 16 leaves vout at 1.295 V and the pass device 0.26 V of drain-source voltage: 39.7 and 39.3 dB there. The 1 kHz figure is under the plan's 49.5 dB target at most points. The psrr bench runs at the trimmed code, and the PSRR row, which that target serves, is met at every corner there (Results).
 
 The Tian figure was checked by a second method at one point (tt, 1.8 V, 1 mA): ``studies/loop_check`` closes the loop at DC through a 1 GH inductor and breaks it for AC. The probe gave 84.329 deg at 261.24 kHz and the broken loop 84.328 deg at 261.27 kHz (``tclsh studies/loop_check/run_check.tcl``, on the benches that load the circuit afresh for every analysis), well inside the 3 deg and 10 % that the comparison allows.
 
@@ -351,7 +351,7 @@ Every bench ties the p-well to the source unless a row sets ``wellsel=0``. The t
      - ``phase_margin_deg``, ``crossover_hz``, ``loop_gain_dc_db``, ``loop_gain_1k_db``, ``bleeder_phase_margin_deg``
      - phase_margin, phase_margin_bleeder (own)
    * - ``benches/slew.sp``
-     - ``gate_slew_up_v_per_us`` and ``gate_slew_down_v_per_us``: sense is lifted 0.6 V above vout for 20 us and dropped back at 1 mA, and each slew is the slope of the gate between 20 and 80 % of its move
+     - ``gate_slew_up_v_per_us`` and ``gate_slew_down_v_per_us``: sense is lifted 0.6 V above vout for 20 us and dropped back at 1 mA, and each slew is the slope of the gate between 20 and 80 % of its move, with the transient's steps held to 20 ns (both slews within 0.01 % of 5 ns steps at sf_res_high)
      - gate_slew_up, gate_slew_down (own)
    * - ``benches/trim.sp``
      - ``trim_code`` and ``trim_vout_v`` from the search, then ``vout_trimmed_v`` and ``vout_error_mv``, VOUT minus 1.2 V at the row's VIN and load with the code held
@@ -414,7 +414,7 @@ The search reads the load off the current source ``iload``, or off the resistor 
 Results
 -------
 
-The figures below come from ``signoff run signoff/supply.toml`` on the schematic, within the clean-clone CI run of RUN_NAME. The corners are the five of the specification and the two crossings with the resistor corner, fs_res_low and sf_res_high, at 27 degC and VIN 1.8 V unless the row sets other values. The trim, load, psrr, dropout, settle, startup, step and noise benches run at the code that the trim search finds in each run.
+The figures below come from ``signoff run signoff/supply.toml`` on the schematic, within the clean-clone CI run of commit 9460e0b held to 2 cores (README, Continuous integration). The corners are the five of the specification and the two crossings with the resistor corner, fs_res_low and sf_res_high, at 27 degC and VIN 1.8 V unless the row sets other values. The trim, load, psrr, dropout, settle, startup, step and noise benches run at the code that the trim search finds in each run.
 
 .. list-table::
    :header-rows: 1
@@ -426,80 +426,80 @@ The figures below come from ``signoff run signoff/supply.toml`` on the schematic
      - Where and range
    * - trimmed_output
      - -12 to 12 mV
-     - TRIM_WORST
-     - TRIM_WHERE
+     - +4.93 mV
+     - sf_res_high, 1.95 V, no load; 28 points from -4.58 mV (fs_res_low, 1.55 V, 5 mA)
    * - trimmed_output_mismatch
      - -12 to 12 mV
-     - TRIMMM_WORST
-     - TRIMMM_WHERE
+     - -5.12 mV
+     - tt sample 5, 1.55 V, 5 mA; 120 sample runs up to +4.73 mV
    * - quiescent_current
      - at most 60 uA
-     - IQ_WORST
-     - IQ_WHERE
+     - 39.68 uA
+     - fs_res_low; 24.70 (sf_res_high) to 39.68 uA
    * - load_regulation
      - at most 4 mV
-     - LOAD_WORST
-     - LOAD_WHERE
+     - 0.319 mV
+     - fs, 1.55 V; 0.176 to 0.319 mV
    * - vin_low_output
      - at most 1 %
-     - VIN_WORST
-     - VIN_WHERE
+     - 0.0532 %
+     - sf_res_high; 0.0470 to 0.0532 %
    * - psrr_1k
      - at least 40 dB
-     - PSRR_WORST
-     - PSRR_WHERE
+     - 43.91 dB
+     - sf_res_high, 1.55 V; up to 50.19 dB
    * - phase_margin
      - at least 45 deg
-     - PM_WORST
-     - PM_WHERE
+     - 76.37 deg
+     - fs_res_low, 50 uA, 1.95 V; 56 points up to 85.83 deg
    * - startup_settles
      - -12 to 12 mV
-     - SETTLE_WORST
-     - SETTLE_WHERE
+     - +0.093 mV
+     - sf_res_high, 27 degC, no load, 1 us ramp; 56 cases from +0.060 mV
    * - phase_margin_bleeder
      - at least 45 deg
-     - PMB_WORST
-     - PMB_WHERE
+     - 64.05 deg
+     - ff, 1.95 V; up to 67.27 deg
    * - amp_saturation
      - at least 20 mV
-     - AMP_WORST
-     - AMP_WHERE
+     - 140.9 mV
+     - fs, 85 degC, ``xload1``; 21 points up to 390.2 mV
    * - amp_saturation_mismatch
      - at least 20 mV
-     - AMPMM_WORST
-     - AMPMM_WHERE
+     - 127.5 mV
+     - fs, 85 degC, sample 16; 30 samples up to 146.8 mV
    * - gate_slew_up
      - at least 0.2 V/us
-     - SLEWUP_WORST
-     - SLEWUP_WHERE
+     - 0.209 V/us
+     - sf_res_high; up to 0.397 V/us (fs_res_low)
    * - gate_slew_down
      - at least 0.2 V/us
-     - SLEWDN_WORST
-     - SLEWDN_WHERE
+     - 0.227 V/us
+     - sf_res_high; up to 0.438 V/us (fs_res_low)
    * - gate_slew_up_mismatch
      - at least 0.2 V/us
-     - SLEWUPMM_WORST
-     - SLEWUPMM_WHERE
+     - 0.164 V/us, missed
+     - sf_res_high sample 6; 30 samples up to 0.257 V/us
    * - gate_slew_down_mismatch
      - at least 0.2 V/us
-     - SLEWDNMM_WORST
-     - SLEWDNMM_WHERE
+     - 0.182 V/us, missed
+     - sf_res_high sample 6; 30 samples up to 0.278 V/us
    * - vin_low_output_well_ground (stretch)
      - at most 1 %
-     - WELL_WORST
-     - WELL_WHERE
+     - 0.0618 %
+     - fs_res_low with the p-well at gnd; from 0.0524 % (ff)
    * - load_step_undershoot (stretch)
      - at most 60 mV
-     - STEP_WORST
-     - STEP_WHERE
+     - 170.9 mV, missed
+     - sf_res_high; from 139.9 mV (fs_res_low), 154.7 mV at tt
    * - startup_time (stretch)
      - at most 50 us
-     - START_WORST
-     - START_WHERE
+     - 7.23 us
+     - sf_res_high; from 4.09 us (fs_res_low)
    * - output_noise (stretch)
      - none
-     - NOISE_WORST
-     - NOISE_WHERE
+     - 104.8 uVrms
+     - sf_res_high; from 85.3 uVrms (fs_res_low), 94.6 uVrms at tt
 
 Every row waits in ``signoff/pending`` for the block layout. The gate slew on mismatch samples at sf_res_high stands there as a miss (Mismatch probe), as does the load-step stretch row. The gate slew up at sf_res_high is only 4.5 % above its row. A tail of three units instead of two gave 0.32 V/us there, but moved the crossover to 385 kHz and cut the bleeder's margin to 55.6 deg, so it was not adopted.
 
@@ -513,17 +513,19 @@ The loop bench holds code 16. At the codes that the search picks at the two cros
 Start-up and settling
 ~~~~~~~~~~~~~~~~~~~~~
 
-SETTLE_TEXT
+Every one of the 56 cases of startup_settles settles to within +0.060 to +0.093 mV of its running point, at both ramps, both temperatures and both loads, and every running point regulated at the first solve. 55 cases passed on the first transient and one (sf, 27 degC, 5 mA, 1 us ramp) on the fourth step setting. The figure is positive everywhere by about 0.08 mV: the transient's end state sits that much above the DC solution, about 1e-4 of VOUT, which lies within ngspice's default relative tolerance of 1e-3. The mismatch probe below runs three of the cases on 30 samples each.
 
 Load step, start-up time and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-STRETCH_TEXT
+The load step dips 139.9 to 170.9 mV below the no-load level, against the stretch row's 60 mV. The lowest point comes 0.1 to 0.35 us into the 1 us edge, while the load is still 0.5 to 1.7 mA: the pass device's gate-source voltage must rise about 0.18 V from the bleeder's 15 uA to 1 mA, and the gate, slewing at about 0.2 V/us, has moved only about 20 mV by then. VOUT is back within 0.1 mV about 5 us after the edge. The load-tracking bias or pull-up boost that the plan proposes is not built, so the row stands in ``signoff/pending`` as a miss.
+
+From a 1 us ramp to 1.8 V at 5 mA, VOUT stays within 1 % of its final value after 4.09 to 7.23 us, against the row's 50 us. The output noise from 10 Hz to 100 kHz at 5 mA is 85.3 to 104.8 uVrms, and at tt the density is 630.6 nV per root hertz at 1 kHz. A run of the noise bench at tt while it was written (``signoff sim signoff/supply.toml noise --schematic --corner tt``) showed flicker noise below about 1 kHz over a white floor of about 240 nV per root hertz.
 
 Faults
 ~~~~~~
 
-Each fault of ``signoff/supply.toml`` is a patch in ``tests/faults`` that signoff applies to a copy of the project, after which it simulates the row that the fault must fail, alone.
+Each fault of ``signoff/supply.toml`` is a patch in ``tests/faults`` that signoff applies to a copy of the project, after which it simulates the row that the fault must fail, alone. The figures come from the same CI run as the Results.
 
 .. list-table::
    :header-rows: 1
@@ -536,15 +538,15 @@ Each fault of ``signoff/supply.toml`` is a patch in ``tests/faults`` that signof
    * - vref_no_kick
      - the reference's four start-up injectors left out
      - vref_startup_settles
-     - FAULT_KICK
+     - caught: vref_startup_settles fails in 11 of 28 cases, by up to -443.8 mV (sf, 27 degC, 1 us ramp)
    * - pass_width_quarter
      - the pass device keeps 15 of its 60 fingers
      - vin_low_output
-     - FAULT_PASS
+     - not caught: vin_low_output reaches 0.209 % at worst (fs_res_low) against 1 %
    * - mim_quarter
      - the output capacitor keeps 14 of its 56 units
      - phase_margin
-     - FAULT_MIM
+     - not caught: phase_margin is 81.16 deg least (fs_res_low, 50 uA, 1.95 V), up from 76.37 deg
 
 Neither of the two regulator faults is caught, and neither was expected to be. The quarter-width device needs about 0.19 V more gate, which the trimmed second stage still supplies at VIN 1.55 V. A quarter of the output capacitor raises the output pole, which improves the margin. Both stand in ``signoff/pending`` as ``supply:faults:pass_width_quarter`` and ``supply:faults:mim_quarter`` with their figures. The pass device keeps its 600 um on the design's own figures (``studies/passdev_width``): narrower devices change the loop by 0.3 deg at most and cut the room to the 1.40 V gate limit from 120 mV to 85 mV (400 um) and 56 mV (300 um).
 
@@ -584,7 +586,7 @@ The trim search picks code 27 there, and the psrr bench, which now runs the sear
 Amplifier at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The amplifier's tightest crossings are low VIN with the slow pfet, at -20 degC, where the gate must rise and the followers sit lowest. ``signoff run signoff/supply.toml`` runs the dropout bench at VIN 1.55 V and 5 mA at every corner at -20, 27 and 85 degC (the amp_saturation row). At code 16 the least margin at sf and -20 degC was 154.1 mV (``xpair_ref1``) and at ss and -20 degC 140.1 mV (``xdrive1``), and the least of the row, 43.9 mV, was at fs_res_low and -20 degC in ``xdrive3``, where code 16 asked the gate for 1.403 V. The trimmed code takes VOUT down to 1.2 V there, and the gate with it to 1.280 V (``studies/passdev_width``), and the least margin of the row is now AMP_WORST_TEXT. No device left saturation, so the circuit was not changed for it.
+The amplifier's tightest crossings are low VIN with the slow pfet, at -20 degC, where the gate must rise and the followers sit lowest. ``signoff run signoff/supply.toml`` runs the dropout bench at VIN 1.55 V and 5 mA at every corner at -20, 27 and 85 degC (the amp_saturation row). At code 16 the least margin at sf and -20 degC was 154.1 mV (``xpair_ref1``) and at ss and -20 degC 140.1 mV (``xdrive1``), and the least of the row, 43.9 mV, was at fs_res_low and -20 degC in ``xdrive3``, where code 16 asked the gate for 1.403 V. The trimmed code takes VOUT down to 1.2 V there, and the gate with it to 1.280 V (``studies/passdev_width``), and the least margin of the row is now 140.9 mV at fs and 85 degC, in a first-stage load (``xload1``); at fs_res_low and -20 degC it is 169.5 mV (``xdrive3``), at sf and -20 degC 153.9 mV (``xpair_ref1``) and at ss and -20 degC 212.1 mV (``xdrive1``). No device left saturation, so the circuit was not changed for it.
 
 Mismatch probe
 ~~~~~~~~~~~~~~
@@ -636,7 +638,7 @@ The block was probed beyond its rows on 30 fixed-seed mismatch samples at trim c
      - up 0.227 to 0.348 V/us, down 0.254 to 0.380 V/us
      - met
 
-Two cases fail, and each is now an own row on these samples (amp_saturation_mismatch, gate_slew_up_mismatch and gate_slew_down_mismatch in ``signoff/supply.toml``), listed in ``signoff/pending`` as misses. The three amplifier samples under 20 mV were all drive units in samples where the reference runs high and code 16 left VOUT at 1.32 to 1.33 V, so the gate had to reach 1.41 to 1.43 V. With the trim search in the dropout bench the same 30 samples at fs_res_low and -20 degC keep at least 151.6 mV (``signoff run signoff/supply.toml`` with the dropout bench of commit 9013fd0, when the row still ran there), and the own row has moved to fs and 85 degC, the row's least nominal point with the trimmed code. The slew's sample sigma is 13 % of its mean. The tails mirror the reference's nbias diode with W 2 um, L 1 um units in weak inversion, where threshold mismatch moves a copy's current by roughly that much, so the spread comes from the bias mirror rather than the Miller capacitor. A third tail unit lifts the nominal slew to 0.32 V/us but breaks the plan's rule for the crossover (Results). A mirror in strong inversion is the change still to try. The PSRR runs that read about 0 dB before the fresh-load change (tt sample 17 and sf_res_high samples 8, 17 and 20 at 1.55 V) all read correctly now.
+Two cases failed, and each became an own row on these samples (amp_saturation_mismatch, gate_slew_up_mismatch and gate_slew_down_mismatch in ``signoff/supply.toml``). The gate-slew rows stand in ``signoff/pending`` as misses. The three amplifier samples under 20 mV were all drive units in samples where the reference runs high and code 16 left VOUT at 1.32 to 1.33 V, so the gate had to reach 1.41 to 1.43 V. With the trim search in the dropout bench the same 30 samples at fs_res_low and -20 degC keep at least 151.6 mV (``signoff run signoff/supply.toml`` with the dropout bench of commit 9013fd0, when the row still ran there), and the own row has moved to fs and 85 degC, the row's least nominal point with the trimmed code. The slew's sample sigma is 13 % of its mean. The tails mirror the reference's nbias diode with W 2 um, L 1 um units in weak inversion, where threshold mismatch moves a copy's current by roughly that much, so the spread comes from the bias mirror rather than the Miller capacitor. A third tail unit lifts the nominal slew to 0.32 V/us but breaks the plan's rule for the crossover (Results). A mirror in strong inversion is the change still to try. The PSRR runs that read about 0 dB before the fresh-load change (tt sample 17 and sf_res_high samples 8, 17 and 20 at 1.55 V) all read correctly now.
 
 The trim and start-up benches were probed the same way, outside CI:
 
@@ -656,7 +658,20 @@ The trim and start-up benches were probed the same way, outside CI:
      - fs_res_low, 1.55 V, 5 mA
      - -4.85 to +2.86 mV, codes 21 to 29
      - met
-PROBE_SETTLE_ROWS
+   * - settle
+     - sf_res_high, 27 degC, no load, 1 us ramp
+     - 0.092 to 0.095 mV; 28 of 31 runs on the first transient, 2 on the second, 1 on the fourth
+     - met
+   * - settle
+     - ss, 27 degC, 5 mA, 1 us ramp
+     - 0.073 to 0.144 mV, every run on the first transient
+     - met
+   * - settle
+     - ss, -20 degC, no load, 10 ms ramp
+     - 0.071 to 0.077 mV, every run on the first transient
+     - met
+
+The settle points are those where the first deck failed on the 1 us ramp (Simulation hazard) and the slowest corner on the slow ramp. A first run of the sf_res_high set, before the running point had to regulate, read +1199 mV on sample 12: source stepping had put that point at VOUT 0 V while the transient started normally. The bench now solves such a point again, and sample 12 reads 0.094 mV from a point that the transient solve found.
 
 Slow ramp
 ~~~~~~~~~

@@ -127,7 +127,7 @@ gallery_cout, the regulator's 7 by 8 output array with no dummy ring, measures 2
 
 ## Continuous integration
 
-`.ci/run` on a clean clone with an empty HOME builds the gallery cells, runs the own tests and runs `signoff run signoff/tiles.toml` whole. Its first green run took 20 s on an 8-core machine. The same run held to 2 cores with `taskset -c 0,1` took 49 s. With the leaf originality check added, a clean-clone run held to 2 cores took 73 s. With the centroid check, its tests and the centroid_order fault added, it again took 73 s on 2 cores. With the string, the two MIM arrays, the ring cell, their benches and the ring_segment fault added, it took 163 s on 2 cores, well inside the 60 minutes that CI allows. The DRC of the seven cells takes about a minute of that, most of it on the two MIM arrays. With the reference, its three benches over their rows and the vref_no_kick fault in signoff/supply.toml added, a clean-clone run held to 2 cores took 250 s. With the reference's rows on mismatch samples and its two resistor-corner crossings added, it took 424 s on 2 cores, 313 s of it in the supply's rows. With the regulator's cells, its six benches over seven corners, its own rows and the three rows of its mismatch probe added, a clean-clone run took 552 s on 8 cores; signoff's run of signoff/supply.toml alone took 6 min 9 s there with 44 min of processor time, most of it in the loop and slew benches. The same clean-clone run held to 2 cores with `taskset -c 0,1` took 1738 s.
+`.ci/run` on a clean clone with an empty HOME builds the gallery cells, runs the own tests and runs `signoff run signoff/tiles.toml` whole. Its first green run took 20 s on an 8-core machine. The same run held to 2 cores with `taskset -c 0,1` took 49 s. With the leaf originality check added, a clean-clone run held to 2 cores took 73 s. With the centroid check, its tests and the centroid_order fault added, it again took 73 s on 2 cores. With the string, the two MIM arrays, the ring cell, their benches and the ring_segment fault added, it took 163 s on 2 cores, well inside the 60 minutes that CI allows. The DRC of the seven cells takes about a minute of that, most of it on the two MIM arrays. With the reference, its three benches over their rows and the vref_no_kick fault in signoff/supply.toml added, a clean-clone run held to 2 cores took 250 s. With the reference's rows on mismatch samples and its two resistor-corner crossings added, it took 424 s on 2 cores, 313 s of it in the supply's rows. With the regulator's cells, its six benches over seven corners, its own rows and the three rows of its mismatch probe added, a clean-clone run took 552 s on 8 cores; signoff's run of signoff/supply.toml alone took 6 min 9 s there with 44 min of processor time, most of it in the loop and slew benches. The same clean-clone run held to 2 cores with `taskset -c 0,1` took 1738 s. With the trim search in the load, psrr and dropout benches, the trim, settle, startup, step and noise benches over their rows and the pass-width and output-MIM faults added, a clean-clone run held to 2 cores took 3269 s (commit 9460e0b), 5.5 minutes inside the hour that CI allows. The trim rows take about a fifth of the supply's run: 148 runs with five to seven solves each, and some mismatch samples fall back to the transient solve at every code.
 
 ## The supply block
 
