@@ -508,12 +508,12 @@ Trimmed output
 
 The search picks code 16 at tt, and codes from 6 (sf_res_high) to 27 (fs_res_low) at the other corners. The residual at VIN 1.8 V and no load is at most half a step, about 4.5 mV, and VIN and load move VOUT by about 1 mV more. On 30 samples at tt the codes run from 10 to 19. Two more sets of 30 samples were run outside CI at the crossings (``signoff sim signoff/supply.toml trim --schematic --samples 30``): at sf_res_high, 1.95 V and no load the error is -4.49 to +4.90 mV with codes 1 to 9, and at fs_res_low, 1.55 V and 5 mA it is -4.85 to +2.86 mV with codes 21 to 29. Code 1 at sf_res_high is one step from the end of the range, so a sample there that runs a little lower still could reach the end code. The untrimmable decision that would report it belongs to the calibration step (``buttile:calibration``).
 
-The loop bench holds code 16. At the codes that the search picks at the two crossings, 27 at fs_res_low and 6 at sf_res_high, the phase_margin points were run once outside CI: the least margin is 75.53 deg (fs_res_low, 50 uA, 1.95 V; 76.37 deg at code 16) and the bleeder-alone margin 62.13 deg (64.05 deg least at code 16), and at sf_res_high 81.19 and 66.61 deg.
+The loop bench holds code 16. At the codes that the search picks at the two crossings, 27 at fs_res_low and 6 at sf_res_high, the phase_margin points were run once outside CI (``signoff sim signoff/supply.toml loop --schematic`` on copies whose loop bench holds those codes): the least margin is 75.53 deg (fs_res_low, 50 uA, 1.95 V; 76.37 deg at code 16) and the bleeder-alone margin 62.13 deg (64.05 deg least at code 16), and at sf_res_high 81.19 and 66.61 deg.
 
 Start-up and settling
 ~~~~~~~~~~~~~~~~~~~~~
 
-Every one of the 56 cases of startup_settles settles to within +0.060 to +0.093 mV of its running point, at both ramps, both temperatures and both loads, and every running point regulated at the first solve. 55 cases passed on the first transient and one (sf, 27 degC, 5 mA, 1 us ramp) on the fourth step setting. The figure is positive everywhere by about 0.08 mV: the transient's end state sits that much above the DC solution, about 1e-4 of VOUT, which lies within ngspice's default relative tolerance of 1e-3. The mismatch probe below runs three of the cases on 30 samples each.
+Every one of the 56 cases of startup_settles settles to within +0.060 to +0.093 mV of its running point, at both ramps, both temperatures and both loads, and every running point regulated at the first solve. 55 cases ran on the first transient and one (sf, 27 degC, 5 mA, 1 us ramp) on the fourth step setting. The figure is positive everywhere by about 0.08 mV: the transient's end state sits that much above the DC solution, about 1e-4 of VOUT, which lies within ngspice's default relative tolerance of 1e-3. The mismatch probe below runs three of the cases on 30 samples each.
 
 Load step, start-up time and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
