@@ -21,27 +21,25 @@ etrim3 trim3 0 vin 0 {floor(trimcode/8) - 2*floor(trimcode/16)}
 etrim4 trim4 0 vin 0 {floor(trimcode/16) - 2*floor(trimcode/32)}
 ewell wellsel 0 vin 0 {wellsel}
 
-* solve by source stepping alone, and check every point (benches/load.sp
-* gives the reason)
-.options noopiter gminsteps=0 rshunt=1e12
+* solve by source stepping alone, and check every point against the rails
+* (benches/solve_setup.inc gives the reason), with the operating point kept
+* beside every ac and noise analysis so that the check can read it
+.options noopiter gminsteps=0 rshunt=1e12 keepopinfo
 
 .control
-set num_threads=1
-
-* the solve's counters live in the constants plot, made before any
-* analysis, so that every plot sees them
-let method = 0
-let outside = 1
+.include benches/solve_setup.inc
 .endc
 
 * search the code at VIN 1.8 V and no load
 .include benches/trim_search.inc
 
 .control
-
-* solve at 5 mA on the circuit loaded afresh by source stepping, and while
-* a node of the divider or of the first stage lies outside the rails, again
-* by a 1 ms transient, then by gmin stepping
+* take the output noise from 10 Hz to 100 kHz at 5 mA, on the circuit
+* loaded afresh, and check the operating point that keepopinfo keeps two
+* plots before the integrated noise; while it fails, again with a 1 ms
+* transient, then with gmin stepping, for the point
+* A noise analysis from the searched state failed to converge at tt, so this
+* one starts afresh.
 let method = 0
 let outside = 1
 while outside and method < 3
@@ -52,30 +50,18 @@ while outside and method < 3
   if method = 2
     optran 0 1 0 1u 1m 0
   end
-  op
-  let outside = 0
-  foreach node vout xdut.fb xdut.gate xdut.xamp.cm xdut.xamp.comp xdut.xamp.first xdut.xamp.first_b xdut.xdiv.tap0 xdut.xdiv.tap1 xdut.xdiv.tap2 xdut.xdiv.tap3 xdut.xdiv.tap4 xdut.xdiv.tap5 xdut.xdiv.tap6 xdut.xdiv.tap7 xdut.xdiv.tap8 xdut.xdiv.tap9 xdut.xdiv.tap10 xdut.xdiv.tap11 xdut.xdiv.tap12 xdut.xdiv.tap13 xdut.xdiv.tap14 xdut.xdiv.tap15 xdut.xdiv.tap16 xdut.xdiv.tap17 xdut.xdiv.tap18 xdut.xdiv.tap19 xdut.xdiv.tap20 xdut.xdiv.tap21 xdut.xdiv.tap22 xdut.xdiv.tap23 xdut.xdiv.tap24 xdut.xdiv.tap25 xdut.xdiv.tap26 xdut.xdiv.tap27 xdut.xdiv.tap28 xdut.xdiv.tap29 xdut.xdiv.tap30 xdut.xdiv.tap31
-    if v($node) > v(vin) + 0.2 or v($node) < -0.2
-      let outside = 1
-    end
-  end
+  noise v(vout) vsupply dec 50 10 100k
+  set integrated = $curplot
+  setplot previous
+  setplot previous
+  .include benches/rails.inc
+  setplot $integrated
   let method = method + outside
 end
 if outside
   echo "no operating point with the divider and first stage inside the rails"
   quit
 end
-
-* take the output noise from 10 Hz to 100 kHz
-* load the circuit afresh for the analysis, with the method that passed
-reset
-if method = 1
-  optran 0 0 0 1u 1m 0
-end
-if method = 2
-  optran 0 1 0 1u 1m 0
-end
-noise v(vout) vsupply dec 50 10 100k
 
 * read the total from the integrated plot
 let vout_noise_uvrms = 1e6*onoise_total

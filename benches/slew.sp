@@ -13,69 +13,42 @@ isink vout 0 dc {iload}
 vstep sense vout dc 0 pwl(0 0 1u 0 1.01u 0.6 21u 0.6 21.01u 0 42u 0)
 
 
-* solve by source stepping alone, and check the point
-* The kit's xhigh_po model turns its resistance to zero and then negative some
-* tens of volts across a body. Gmin stepping settles there often and voids
-* runs with overflows in the model, and source stepping settles there on a
-* few percent of mismatch samples (taps at tens of volts, cm at 1e8 V). Each
-* operating point is therefore checked, and while any node of the divider or
-* of the first stage lies outside the rails it is solved again, first by a
-* transient whose end state after 1 ms is taken as the point, then by gmin
-* stepping. ngspice solves the point again
-* for each ac or tran analysis, and a second solve from a solved state can
-* settle on a false point where the first did not (loop bench, tt, VIN 1.95 V,
-* 200 uA: taps at 20 to 48 V, vout 0.33 V). A fresh solve repeats exactly, so
-* every solve and every analysis runs on the circuit loaded afresh by reset,
-* with its alters and the method that passed, and gets the point checked.
+* solve by source stepping alone, and check every point against the rails
+* (benches/solve_setup.inc gives the reason)
 .options noopiter gminsteps=0 rshunt=1e12
 
 .control
-set num_threads=1
+.include benches/solve_setup.inc
 
-* the solve's counters live in the constants plot, made before any
-* analysis, so that every plot sees them
-let method = 0
+* run the steps and check their starting point against the rails; while it
+* fails, again with a 1 ms transient, then with gmin stepping, for the point
+* The first run is on the circuit just loaded, so the loop starts at the
+* method that a reset would give. The step is held to 40 ns, a fiftieth of
+* the 20 to 80 % window. At tt, ss and sf_res_high it read both slews within
+* 0.05 % of a 20 ns step, and the 20 ns step within 0.01 % of a 5 ns step.
+let method = 1
 let outside = 1
-
-* solve on the circuit loaded afresh by source stepping, and while a node
-* of the divider or of the first stage lies outside the rails, again by a
-* 1 ms transient, then by gmin stepping
-let method = 0
-let outside = 1
-while outside and method < 3
-  reset
-  if method = 1
-    optran 0 0 0 1u 1m 0
+let rail_start = 1
+while outside and method < 4
+  if method > 1
+    reset
   end
   if method = 2
+    optran 0 0 0 1u 1m 0
+  end
+  if method = 3
     optran 0 1 0 1u 1m 0
   end
-  op
-  let outside = 0
-  foreach node vout xdut.fb xdut.gate xdut.xamp.cm xdut.xamp.comp xdut.xamp.first xdut.xamp.first_b xdut.xdiv.tap0 xdut.xdiv.tap1 xdut.xdiv.tap2 xdut.xdiv.tap3 xdut.xdiv.tap4 xdut.xdiv.tap5 xdut.xdiv.tap6 xdut.xdiv.tap7 xdut.xdiv.tap8 xdut.xdiv.tap9 xdut.xdiv.tap10 xdut.xdiv.tap11 xdut.xdiv.tap12 xdut.xdiv.tap13 xdut.xdiv.tap14 xdut.xdiv.tap15 xdut.xdiv.tap16 xdut.xdiv.tap17 xdut.xdiv.tap18 xdut.xdiv.tap19 xdut.xdiv.tap20 xdut.xdiv.tap21 xdut.xdiv.tap22 xdut.xdiv.tap23 xdut.xdiv.tap24 xdut.xdiv.tap25 xdut.xdiv.tap26 xdut.xdiv.tap27 xdut.xdiv.tap28 xdut.xdiv.tap29 xdut.xdiv.tap30 xdut.xdiv.tap31
-    if v($node) > v(vin) + 0.2 or v($node) < -0.2
-      let outside = 1
-    end
-  end
+  tran 10n 42u 0 40n
+  .include benches/rails.inc
   let method = method + outside
 end
 if outside
   echo "no operating point with the divider and first stage inside the rails"
   quit
 end
-* load the circuit afresh for the analysis, with the method that passed
-reset
-if method = 1
-  optran 0 0 0 1u 1m 0
-end
-if method = 2
-  optran 0 1 0 1u 1m 0
-end
-* The step is held to 20 ns, a hundredth of the 20 to 80 % window. At
-* sf_res_high it reads both slews within 0.01 % of a 5 ns step.
-tran 10n 42u 0 20n
+let rail_start = 0
 
-* read the levels before each edge
 meas tran before find v(xdut.gate) at=1u
 meas tran stepped find v(xdut.gate) at=21u
 meas tran after find v(xdut.gate) at=41u

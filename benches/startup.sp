@@ -25,15 +25,10 @@ ewell wellsel 0 vin 0 {wellsel}
 * gives the reason)
 * The transient integrates by gear with trtol=1, as in benches/settle.sp,
 * whose comments give the reason.
-.options noopiter gminsteps=0 rshunt=1e12 method=gear trtol=1
+.options noopiter gminsteps=0 rshunt=1e12 method=gear trtol=1 keepopinfo
 
 .control
-set num_threads=1
-
-* the solve's counters live in the constants plot, made before any
-* analysis, so that every plot sees them
-let method = 0
-let outside = 1
+.include benches/solve_setup.inc
 let attempt = 0
 let runaway = 1
 
@@ -45,33 +40,31 @@ set trim_rload
 .include benches/trim_search.inc
 
 .control
-* solve the final point at VIN 1.8 V and 5 mA with the code held, on
-* the circuit loaded afresh by source stepping, and while a node of the
-* divider or of the first stage lies outside the rails, or VOUT lies more
-* than 60 mV from 1.2 V (benches/settle.sp gives the reason), again by a
-* 1 ms transient, then by gmin stepping
+* solve the final point at VIN 1.8 V and 5 mA with the code held, from the
+* searched state, and while a node of the divider or of the first stage lies
+* outside the rails, or VOUT lies more than 60 mV from 1.2 V (benches/settle.sp
+* gives the reason), again on the circuit loaded afresh, by a 1 ms transient,
+* then by gmin stepping
 let method = 0
 let outside = 1
-while outside and method < 3
-  reset
-  if method = 1
-    optran 0 0 0 1u 1m 0
+let rail_vout_low = 1.14
+let rail_vout_high = 1.26
+while outside and method < 4
+  if method > 0
+    reset
   end
   if method = 2
+    optran 0 0 0 1u 1m 0
+  end
+  if method = 3
     optran 0 1 0 1u 1m 0
   end
   op
-  let outside = 0
-  foreach node vout xdut.fb xdut.gate xdut.xamp.cm xdut.xamp.comp xdut.xamp.first xdut.xamp.first_b xdut.xdiv.tap0 xdut.xdiv.tap1 xdut.xdiv.tap2 xdut.xdiv.tap3 xdut.xdiv.tap4 xdut.xdiv.tap5 xdut.xdiv.tap6 xdut.xdiv.tap7 xdut.xdiv.tap8 xdut.xdiv.tap9 xdut.xdiv.tap10 xdut.xdiv.tap11 xdut.xdiv.tap12 xdut.xdiv.tap13 xdut.xdiv.tap14 xdut.xdiv.tap15 xdut.xdiv.tap16 xdut.xdiv.tap17 xdut.xdiv.tap18 xdut.xdiv.tap19 xdut.xdiv.tap20 xdut.xdiv.tap21 xdut.xdiv.tap22 xdut.xdiv.tap23 xdut.xdiv.tap24 xdut.xdiv.tap25 xdut.xdiv.tap26 xdut.xdiv.tap27 xdut.xdiv.tap28 xdut.xdiv.tap29 xdut.xdiv.tap30 xdut.xdiv.tap31
-    if v($node) > v(vin) + 0.2 or v($node) < -0.2
-      let outside = 1
-    end
-  end
-  if abs(v(vout) - 1.2) > 0.06
-    let outside = 1
-  end
+  .include benches/rails.inc
   let method = method + outside
 end
+let rail_vout_low = -1e3
+let rail_vout_high = 1e3
 if outside
   echo "no regulating operating point with the divider and first stage inside the rails"
   quit
@@ -99,7 +92,7 @@ while runaway and attempt < 3
     tran 10n 500u 0 100n uic
   end
   let runaway = 0
-  foreach node vout xdut.fb xdut.gate xdut.xamp.cm xdut.xamp.comp xdut.xamp.first xdut.xamp.first_b xdut.xdiv.tap0 xdut.xdiv.tap1 xdut.xdiv.tap2 xdut.xdiv.tap3 xdut.xdiv.tap4 xdut.xdiv.tap5 xdut.xdiv.tap6 xdut.xdiv.tap7 xdut.xdiv.tap8 xdut.xdiv.tap9 xdut.xdiv.tap10 xdut.xdiv.tap11 xdut.xdiv.tap12 xdut.xdiv.tap13 xdut.xdiv.tap14 xdut.xdiv.tap15 xdut.xdiv.tap16 xdut.xdiv.tap17 xdut.xdiv.tap18 xdut.xdiv.tap19 xdut.xdiv.tap20 xdut.xdiv.tap21 xdut.xdiv.tap22 xdut.xdiv.tap23 xdut.xdiv.tap24 xdut.xdiv.tap25 xdut.xdiv.tap26 xdut.xdiv.tap27 xdut.xdiv.tap28 xdut.xdiv.tap29 xdut.xdiv.tap30 xdut.xdiv.tap31
+  foreach node $rail_nodes
     if vecmax(v($node)) > vecmax(v(vin)) + 1 or vecmin(v($node)) < -1
       let runaway = 1
     end

@@ -12,16 +12,24 @@ op
 let iq_ua = -1e6*i(vsupply)
 echo "iq_ua = $&iq_ua"
 
-* drift over -20 to 85 degC in 1 degC steps, level at 27 degC
-dc temp -20 85 1
+* drift over -20 to 85 degC in 5 degC steps
+* ngspice solves every point of a temperature sweep afresh, by gmin stepping,
+* so the step sets the run time. 5 degC steps gave the drift of 1 degC steps
+* at every corner but fs_res_low, whose curve peaks inside the range and
+* read 0.004 mV lower (doc/vref.rst, Benches).
+dc temp -20 85 5
 let drift_mv = 1000*(maximum(v(vref)) - minimum(v(vref)))
-let vref_mv = 1000*v(vref)[47]
 echo "drift_mv = $&drift_mv"
+
+* level at 27 degC, a sweep of one point, read by mean because a single
+* point can't be indexed
+dc temp 27 27 1
+let vref_mv = 1000*mean(v(vref))
 echo "vref_mv = $&vref_mv"
 
 * DC line sensitivity between the supply ends
-dc vsupply 1.55 1.95 0.05
-let line_dc_mv_per_v = 1000*abs(v(vref)[8] - v(vref)[0])/0.4
+dc vsupply 1.55 1.95 0.4
+let line_dc_mv_per_v = 1000*abs(v(vref)[1] - v(vref)[0])/0.4
 echo "line_dc_mv_per_v = $&line_dc_mv_per_v"
 
 * line sensitivity at 1 kHz

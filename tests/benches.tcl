@@ -115,18 +115,16 @@ proc elements {name} {
 
 # Work out the reference figures of a stand-in by formula
 # The level is I R (1 + tc1 t + tc2 t^2) with t from -47 to 58 K about 27 C,
-# so its extremes are at the ends or at the vertex. At 1 kHz vref is k vin
-# behind rline + rlevel, with the capacitor from vin across both.
+# taken on the deck's 5 K grid, so a vertex inside the range counts at the
+# grid points beside it. At 1 kHz vref is k vin behind rline + rlevel, with
+# the capacitor from vin across both.
 proc vref_hand {name} {
     set values [elements $name]
     dict with values {}
     set level [expr {$ilevel * $rlevel}]
-    set points [list -47.0 58.0]
-    if {$rlevel_tc2 != 0} {
-        set vertex [expr {-$rlevel_tc1 / (2 * $rlevel_tc2)}]
-        if {$vertex > -47 && $vertex < 58} {
-            lappend points $vertex
-        }
+    set points {}
+    for {set t -47} {$t <= 58} {incr t 5} {
+        lappend points [expr {double($t)}]
     }
     set shifts {}
     foreach t $points {
@@ -175,7 +173,7 @@ set values [elements vref_curved_down]
 set ends [expr {1e3 * 0.6 * abs([dict get $values rlevel_tc2]) * (58 ** 2 - 47 ** 2)}]
 foreach name {curved_down curved_up} {
     set value [pick $printed($name) drift_mv]
-    check "$name prints $value mV, the 27 C extreme, not the [format %.4g $ends] mV between the ends" {$value ne {} && abs($value - $ends) > 1}
+    check "$name prints $value mV, near the 27 C extreme, not the [format %.4g $ends] mV between the ends" {$value ne {} && abs($value - $ends) > 1}
 }
 foreach {name figure limit} {drift_past drift_mv 30 line_dc_past line_dc_mv_per_v 1.4 line_1k_past line_1k_mv_per_v 1.4 current_past iq_ua 12} {
     set value [pick $printed($name) $figure]

@@ -275,21 +275,45 @@ foreach name {stuck misnamed garbled} {
     check "$name prints no slew" {[pick $result gate_slew_up_v_per_us] eq {} && [pick $result gate_slew_down_v_per_us] eq {}}
 }
 
-# Check that a divider tap outside the rails voids both decks: each solves
-# three times, by source stepping, by transient and by gmin stepping, then
-# prints nothing
+# Read the log of one run
+proc run_log {deck name load} {
+    global work
+    set channel [open [file join $work [file rootname [file tail $deck]]_[file rootname [file tail $name]]_$load.log]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Check that a divider tap outside the rails voids both decks: the loop deck
+# solves four times, from the state it has, on the circuit loaded afresh, by
+# transient and by gmin stepping, and the slew deck, whose first solve is on
+# the circuit just loaded, three times, then each prints nothing
+# A solve is the operating point that keepopinfo keeps beside the loop deck's
+# ac analysis, one data row, or the initial solution of the slew deck's
+# transient.
 puts "outside the rails"
 set outside [file join $root tests cases supply supply_outside.spice]
-foreach {deck figure} {benches/loop.sp phase_margin_deg benches/slew.sp gate_slew_up_v_per_us} {
+foreach {deck attempts} {benches/loop.sp 4 benches/slew.sp 3} {
     set result [figures $deck $outside 1e-3]
-    set channel [open [file join $work [file rootname [file tail $deck]]_supply_outside_1e-3.log]]
-    set log [read $channel]
-    close $channel
-    set solves [regexp -all {No. of Data Rows : 1\n} $log]
+    set log [run_log $deck $outside 1e-3]
+    set solves [regexp -all {No. of Data Rows : 1\n|Initial Transient Solution} $log]
+    set resets [regexp -all {Reset re-loads circuit} $log]
     set transients [regexp -all {Transient op started} $log]
     set gmin [regexp -all {Starting dynamic gmin stepping} $log]
-    check "outside: $deck prints no figure and gives up after $solves solves, one by transient ($transients), one by gmin stepping ($gmin)" \
-        {[dict size $result] == 0 && $solves == 3 && $transients == 1 && $gmin == 1 && [string match "*no operating point with the divider*" $log]}
+    check "outside: $deck prints no figure and gives up after $solves solves, $resets on the circuit loaded afresh, one by transient ($transients), one by gmin stepping ($gmin)" \
+        {[dict size $result] == 0 && $solves == $attempts && $resets == $attempts - 1 && $transients == 1 && $gmin == 1
+            && [string match "*no operating point with the divider*" $log]}
+}
+
+# Check that a net lost from the first stage voids both decks: the rail check
+# names it, and nothing is printed
+puts "a lost net"
+foreach {deck name} {benches/loop.sp loop_missing benches/slew.sp slew_missing} {
+    set result [figures $deck $name 1e-3]
+    set log [run_log $deck $name 1e-3]
+    check "$name: $deck prints no figure, and the rail check finds no xdut.xamp.first_b" \
+        {[dict size $result] == 0 && [string match "*\nrail check: no net xdut.xamp.first_b\n*" $log]
+            && [string match "*no operating point with the divider*" $log]}
 }
 
 puts "loop bench tests: $failures of $count failed"

@@ -1,9 +1,10 @@
 # Nodes that the regulator benches check after each operating point
 #
-# ngspice reads a node that does not exist as a warning and skips its test,
-# so a check list that names a renamed node would pass a false point. Every
-# node of each bench's list must be a net of the netlist, and the list must
-# hold every tap of the divider and the first stage's nodes.
+# The rail check fails a point on a node that does not exist, so a list that
+# names a renamed node would void every run. Every node of the list in
+# benches/solve_setup.inc must be a net of the netlist, the list must hold
+# every tap of the divider and the first stage's nodes, and every bench must
+# check its points against that list.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests check.tcl]
@@ -45,13 +46,23 @@ proc nets {text cell} {
     return [lsort -unique $result]
 }
 
-# Nodes of every `foreach node` list of a deck, one list per solve
-proc lists {text} {
+# Nodes of every `foreach node` list of a deck, one list per check, with
+# $rail_nodes read as the shared list
+proc lists {text shared} {
     set result {}
     foreach {-> nodes} [regexp -all -inline -line {^\s*foreach node (.*)$} $text] {
-        lappend result [split [string trim $nodes]]
+        set nodes [string trim $nodes]
+        lappend result [expr {$nodes eq {$rail_nodes} ? $shared : [split $nodes]}]
     }
     return $result
+}
+
+# The shared list of benches/solve_setup.inc, or {} when it has none
+proc shared_list {text} {
+    if {![regexp -line {^set rail_nodes = \( (.*) \)$} $text -> nodes]} {
+        return {}
+    }
+    split $nodes
 }
 
 # The nodes of a list that name no net, given the nets by path
@@ -83,24 +94,45 @@ check "a node of an unknown cell is missing" {[missing {xdut.xref.cm} $known] eq
 check "a tap past the string is missing" {[missing {xdut.xdiv.tap32} $known] eq {xdut.xdiv.tap32}}
 check "the real names are found" {[missing $required $known] eq {}}
 check "a garbled netlist stops the reading" {[catch {nets "* nothing here\n" supply}]}
+check "a deck's own list and the shared list are both read" \
+    {[lists "foreach node vout xdut.fb\n  foreach node \$rail_nodes\n" {vout}] eq {{vout xdut.fb} vout}}
+check "a set-up without the shared list gives none" {[shared_list "set rail_node = ( vout )\n"] eq {}}
 
-# Check every list of every deck
+# Check the shared list
+puts "the shared list"
+set shared [shared_list [slurp [file join $root benches solve_setup.inc]]]
+set absent [missing $shared $known]
+check "solve_setup.inc: [llength $shared] nodes, every one a net ([join $absent {, }])" {[llength $shared] > 0 && $absent eq {}}
+set left {}
+foreach node $required {
+    if {[lsearch -exact $shared $node] < 0} {
+        lappend left $node
+    }
+}
+check "solve_setup.inc: the list holds every tap and first-stage node ([join $left {, }])" {$left eq {}}
+
+# Check that every bench sets up the list and checks against it
 puts "the benches"
 foreach deck $decks {
-    set found [lists [slurp [file join $root benches $deck]]]
-    check "$deck: [llength $found] checked solves" {[llength $found] > 0}
+    set text [slurp [file join $root benches $deck]]
+    if {$deck ne "trim_search.inc"} {
+        check "$deck: reads benches/solve_setup.inc" {[regexp -line {^\.include benches/solve_setup\.inc$} $text]}
+    }
+    set checks [regexp -all -line {^\s*\.include benches/rails\.inc$} $text]
+    set found [lists $text $shared]
+    check "$deck: $checks checked solves and [llength $found] own node lists" {$checks + [llength $found] > 0}
     set k 0
     foreach nodes $found {
         incr k
         set absent [missing $nodes $known]
-        check "$deck, solve $k: every node is a net ([join $absent {, }])" {$absent eq {}}
+        check "$deck, list $k: every node is a net ([join $absent {, }])" {$absent eq {}}
         set left {}
         foreach node $required {
             if {[lsearch -exact $nodes $node] < 0} {
                 lappend left $node
             }
         }
-        check "$deck, solve $k: the list holds every tap and first-stage node ([join $left {, }])" {$left eq {}}
+        check "$deck, list $k: the list holds every tap and first-stage node ([join $left {, }])" {$left eq {}}
     }
 }
 

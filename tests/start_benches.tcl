@@ -23,7 +23,7 @@ foreach deck {settle.sp startup.sp trim_search.inc} {
     }
 }
 foreach {prefix names} [list settle $settle_names startup $startup_names] {
-    foreach name [concat $names misnamed garbled] {
+    foreach name [concat $names missing misnamed garbled] {
         if {![file readable [file join $cases ${prefix}_$name.spice]]} {
             puts "start_benches: FAIL cannot read tests/cases/start/${prefix}_$name.spice"
             exit 1
@@ -218,6 +218,14 @@ foreach {name intent verdict} $settle_intent {
         {$built && $inside == ($verdict eq "holds")}
 }
 
+# Check that the stand-ins' flat taps let the trim search predict code 31,
+# where VOUT, the same at every code, lies above 1.2 V: it solves code 16 for
+# the prediction, then 31 and its neighbour 30, and keeps 30, the lower of a tie
+set counts [lsort -unique [lmap key [array names printed] {pick $printed($key) trim_solves}]]
+set codes [lsort -unique [lmap key [array names printed] {pick $printed($key) trim_code}]]
+check "the trim search solves [join $counts " or "] codes and keeps code [join $codes " or "] on every settle run, as predicted" \
+    {$counts eq {3} && $codes eq {30} && [string match "*trim search: code 31 predicted*" [run_log settle inside_low_1e-6_0]]}
+
 # Check that the load reaches the deck through rout
 set alone [pick $printed(loaded,1e-6,0) vout_running_v]
 set loaded [pick $printed(loaded,1e-6,0.005) vout_running_v]
@@ -268,13 +276,25 @@ foreach name {runaway_high runaway_low ending_high} {
             && [string match "*a node left the rails by more than 1 V in every transient*" $log]}
 }
 set result [figures settle dead dead_1e-6_0 [list ".param vdd=1.55" ".param iload=0" ".param ramp=1e-6"]]
-check "dead: the trim search refuses VOUT under 0.6 V, and settle.sp prints no vout_error_mv" \
-    {[pick $result vout_error_mv] eq {} && [pick $result trim_code] eq {}
-        && [string match "*trim search: no operating point*" [run_log settle dead_1e-6_0]]}
+set log [run_log settle dead_1e-6_0]
+set solves [regexp -all {No. of Data Rows : 1\n} $log]
+check "dead: the trim search refuses VOUT under 0.6 V after $solves solves of code 16, and settle.sp prints no vout_error_mv" \
+    {[pick $result vout_error_mv] eq {} && [pick $result trim_code] eq {} && $solves == 4
+        && [regexp -all {Reset re-loads circuit} $log] == 3 && [regexp -all {Transient op started} $log] == 1
+        && [regexp -all {Starting dynamic gmin stepping} $log] == 1
+        && [string match "*trim search: no operating point*" $log]}
+
+# The running point is solved from the searched state, then on the circuit
+# loaded afresh, by transient and by gmin stepping: four solves after the
+# search's own, each an operating point of one data row
 set result [figures settle away_past away_past_1e-6_0 [list ".param vdd=1.55" ".param iload=0" ".param ramp=1e-6"]]
 set log [run_log settle away_past_1e-6_0]
-check "away_past: settle.sp solves the running point three times, refuses it away from regulation and prints no vout_error_mv" \
-    {[pick $result vout_error_mv] eq {} && [pick $result trim_code] ne {} && [regexp -all {Transient op started} $log] == 1
+set searched [pick $result trim_solves]
+set solves [regexp -all {No. of Data Rows : 1\n} $log]
+set running [expr {$searched eq {} ? {} : $solves - $searched}]
+check "away_past: settle.sp solves the running point $running times, refuses it away from regulation and prints no vout_error_mv" \
+    {[pick $result vout_error_mv] eq {} && [pick $result trim_code] ne {} && $running == 4
+        && [regexp -all {Reset re-loads circuit} $log] == 3 && [regexp -all {Transient op started} $log] == 1
         && [regexp -all {Starting dynamic gmin stepping} $log] == 1
         && [string match "*no regulating operating point*" $log]}
 set result [figures startup runaway runaway [list ".param vdd=1.8"]]
@@ -287,6 +307,17 @@ check "runaway: startup.sp runs three transients and prints no time_us" \
 foreach name {misnamed garbled} {
     set result [figures startup $name $name [list ".param vdd=1.8"]]
     check "$name prints no time_us" {[pick $result time_us] eq {}}
+}
+
+# Check that a net lost from the divider voids both decks: the rail check
+# names it, and the trim search, the first to solve, gives up
+puts "a lost net"
+foreach {deck parameters} {settle {".param vdd=1.55" ".param iload=0" ".param ramp=1e-6"} startup {".param vdd=1.8"}} {
+    set result [figures $deck missing missing $parameters]
+    set log [run_log $deck missing]
+    check "missing: $deck.sp prints no figure, and the rail check finds no xdut.xdiv.tap31" \
+        {[dict size $result] == 0 && [string match "*\nrail check: no net xdut.xdiv.tap31\n*" $log]
+            && [string match "*trim search: no operating point*" $log]}
 }
 
 puts "start-up bench tests: $failures of $count failed"

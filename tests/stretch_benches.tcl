@@ -177,17 +177,38 @@ set mid [pick $printed(noise_mid) vout_noise_uvrms]
 set flat [pick $printed(noise_flat) vout_noise_uvrms]
 check "the noise grows as the corner rises: $low, $mid, $flat uVrms" {$low ne {} && $mid ne {} && $flat ne {} && $low < $mid && $mid < $flat}
 
+# Check that the taps, weighed by the trim law, let the trim search predict
+# code 15 from its solve at code 16, so that it solves codes 16, 15 and 16 and
+# takes code 14, 4 mV above code 15, from the taps, in every run that it
+# finishes
+set counts {}
+foreach key [array names printed] {
+    lappend counts [pick $printed($key) trim_solves]
+    set log [run_log [lindex [split $key _] 0]_$key]
+    if {![string match "*\ntrim search: code 15 predicted\n*" $log]} {
+        lappend counts "a wrong prediction"
+    }
+    if {![string match "*\ntrim search: code 14 taken from the taps\n*" $log]} {
+        lappend counts "code 14 solved"
+    }
+}
+set counts [lsort -unique $counts]
+check "the trim search predicts code 15 and solves [join $counts " or "] codes in every step and noise run" {$counts eq {3}}
+
 # Check that a point outside the rails at 5 mA voids the noise figures
 # The trim search at no load passes, and the noise deck's own solve is tried
-# by source stepping, by transient and by gmin stepping before it gives up.
+# on the circuit loaded afresh, three times: by source stepping, by transient
+# and by gmin stepping, before it gives up. Each try starts with a reset.
 puts "outside the rails"
 set result [figures noise noise_outside]
 set log [run_log noise_noise_outside]
+set tries [regexp -all {Reset re-loads circuit} $log]
 set transients [regexp -all {Transient op started} $log]
 set gmin [regexp -all {Starting dynamic gmin stepping} $log]
-check "noise_outside prints no noise figure, after one transient solve ($transients) and one gmin solve ($gmin)" \
-    {[pick $result vout_noise_uvrms] eq {} && [pick $result noise_1k_nv_per_rthz] eq {} && [pick $result trim_code] ne {}
-        && $transients == 1 && $gmin == 1 && [string match "*\nno operating point with the divider*" $log]}
+check "noise_outside prints no noise figure, after $tries solves on the circuit loaded afresh, one by transient ($transients) and one by gmin stepping ($gmin)" \
+    {[pick $result vout_noise_uvrms] eq {} && [pick $result noise_1k_nv_per_rthz] eq {} && [pick $result trim_code] eq 15
+        && [pick $result trim_solves] == 3 && $tries == 3 && $transients == 1 && $gmin == 1
+        && [string match "*\nno operating point with the divider*" $log]}
 
 # Check that a run with a node past the rails prints no undershoot
 set result [figures step step_runaway]
@@ -202,6 +223,17 @@ foreach name {stretch_misnamed stretch_garbled} {
         set result [figures $deck $name]
         check "$name: $deck prints no figure" {[dict size $result] == 0}
     }
+}
+
+# Check that a net lost from a cell voids both decks: the rail check names it,
+# and the trim search, the first to solve, gives up
+puts "a lost net"
+foreach deck {step noise} {
+    set result [figures $deck stretch_missing]
+    set log [run_log ${deck}_stretch_missing]
+    check "stretch_missing: $deck prints no figure, and the rail check finds no xdut.fb" \
+        {[dict size $result] == 0 && [string match "*\nrail check: no net xdut.fb\n*" $log]
+            && [string match "*trim search: no operating point*" $log]}
 }
 
 puts "stretch bench tests: $failures of $count failed"

@@ -29,13 +29,27 @@ proc figures {deck name {extra {}}} {
     deck_figures [file join $root benches $deck.sp] $work $run [list ".include [file join $cases supply_$name.spice]"] $extra
 }
 
-# Read a stand-in: the last word of each element line, and the params
+# Read the log of one run
+proc run_log {run} {
+    global work
+    set channel [open [file join $work $run.log]]
+    set log [read $channel]
+    close $channel
+    return $log
+}
+
+# Read a stand-in: the last word of each element line, and the params, up to
+# the end of the supply and leaving out its instances
 proc elements {name} {
     global cases
     set channel [open [file join $cases supply_$name.spice]]
     set result {}
     foreach line [split [read $channel] \n] {
-        if {[regexp {^\.param (\w+)=(\S+)$} $line -> key value]} {
+        if {$line eq ".ends supply"} {
+            break
+        } elseif {[string match x* $line]} {
+            continue
+        } elseif {[regexp {^\.param (\w+)=(\S+)$} $line -> key value]} {
             dict set result $key [spice_number $value]
         } elseif {[regexp {^([a-z]\w*) .* (\S+)$} $line -> element value]} {
             dict set result $element [spice_number $value]
@@ -129,28 +143,33 @@ foreach figure {iq_ua vout_18_v psrr_1k_db} {
     check "well: $figure is $high with wellsel 1 and $low with wellsel 0" {$high ne {} && $low ne {} && $high != $low}
 }
 
-# Check that a broken cell, or a point outside the rails, prints nothing
+# Check that a broken cell, a point outside the rails or a lost net prints nothing
 puts "broken cells"
-foreach name {misnamed garbled outside} {
+foreach name {misnamed garbled outside missing} {
     foreach {deck names} $decks {
         set result [figures $deck $name]
         check "$name: $deck prints no figure" {[dict size $result] == 0}
     }
 }
 
-# Check that a point outside the rails is solved three times, each on the
-# circuit loaded afresh, by source stepping, by transient and by gmin
-# stepping, before the deck gives up
+# Check that a point outside the rails is solved four times, from the present
+# state and then on the circuit loaded afresh, by source stepping, by
+# transient and by gmin stepping, before the deck gives up
 foreach {deck names} $decks {
-    set channel [open [file join $work ${deck}_outside.log]]
-    set log [read $channel]
-    close $channel
+    set log [run_log ${deck}_outside]
     set solves [regexp -all {No. of Data Rows : 1\n} $log]
     set transients [regexp -all {Transient op started} $log]
     set gmin [regexp -all {Starting dynamic gmin stepping} $log]
     set loads [regexp -all {Reset re-loads circuit} $log]
     check "outside: $deck gives up after $solves solves, one by transient ($transients), one by gmin stepping ($gmin), $loads loads" \
-        {$solves == 3 && $transients == 1 && $gmin == 1 && $loads == 3 && [string match "*no operating point with the divider*" $log]}
+        {$solves == 4 && $transients == 1 && $gmin == 1 && $loads == 3 && [string match "*no operating point with the divider*" $log]}
+}
+
+# Check that the rail check names a lost net
+foreach {deck names} $decks {
+    set log [run_log ${deck}_missing]
+    check "missing: $deck reports that xdut.xamp.first_b is lost" \
+        {[string match "*rail check: no net xdut.xamp.first_b*" $log] && [string match "*no operating point with the divider*" $log]}
 }
 
 puts "supply bench tests: $failures of $count failed"

@@ -58,6 +58,15 @@ end
 .end}
 close $channel
 
+# Read the log of one run
+proc run_log {run} {
+    global work
+    set channel [open [file join $work $run.log]]
+    set log [read $channel]
+    close $channel
+    return $log
+}
+
 proc standin {name} {
     global cases
     file join $cases trim_$name.spice
@@ -213,6 +222,18 @@ if {$failures > $before && "trim_three_taps" in [listed_misses buttile:test:]} {
     set failures $before
 }
 
+# Mislead the prediction from the taps both ways, which costs solves but must
+# not change the code
+puts "misleading taps"
+foreach {name intended side} {taps_under 19 below taps_over 13 above taps_far 13 below} {
+    compare $name $intended
+    set log [run_log trim_${name}_1.55_0]
+    set predicted [expr {[regexp {trim search: code (\d+) predicted} $log -> code] ? $code : {}}]
+    set solves [expr {[regexp -line {^trim_solves = (\d+)} $log -> count] ? $count : {}}]
+    check "$name: the taps predict code [shown $predicted], $side the found $intended, and the search takes [shown $solves] solves" \
+        {$predicted ne {} && $solves ne {} && ($side eq "below" ? $predicted < $intended : $predicted > $intended)}
+}
+
 puts "ties around 0.1 mV"
 foreach {name low size intended} {tie_upper 18 0.09 18 tie_lower 18 0.09 18 apart_upper 18 0.11 19
         apart_lower 18 0.11 18 tie_under 17 0.09 17} {
@@ -220,6 +241,19 @@ foreach {name low size intended} {tie_upper 18 0.09 18 tie_lower 18 0.09 18 apar
     check "$name: codes $low and [expr {$low + 1}] lie [shown $step 6] mV apart" \
         {$step ne {} && abs($step - $size) < 1e-6}
     compare $name $intended
+}
+
+# Solve the code below the pair only where the taps put it under 1 mV above
+puts "code below the pair"
+foreach {name low size taken} {gap_inside 17 0.99 0 gap_past 17 1.01 1} {
+    set step [gap $name $low]
+    check "$name: codes $low and [expr {$low + 1}] lie [shown $step 6] mV apart" \
+        {$step ne {} && abs($step - $size) < 1e-6}
+    compare $name 18
+    set log [run_log trim_${name}_1.55_0]
+    set seen [string match "*\ntrim search: code 17 taken from the taps\n*" $log]
+    check "$name: code 17 [expr {$seen ? "taken from the taps" : "solved"}], [expr {$taken ? "taken" : "solved"}] by the 1 mV rule" \
+        {$seen == $taken}
 }
 
 puts "closer neighbour"
@@ -240,6 +274,13 @@ check "dead_past: every code under 0.6 V, and trim.sp prints neither trim_code n
     {![dict exists $result trim_code] && ![dict exists $result vout_error_mv]
         && [string first "trim search: no operating point" $log] >= 0}
 compare dead_inside 0
+
+# Check that a lost tap stops the search
+puts "lost net"
+set result [trimmed missing 1.55 0]
+check "missing: the rail check reports tap 20 lost, and trim.sp prints neither trim_code nor vout_error_mv" \
+    {![dict exists $result trim_code] && ![dict exists $result vout_error_mv]
+        && [string match "*rail check: no net xdut.xdiv.tap20*" [run_log trim_missing_1.55_0]]}
 
 # Check that a broken cell prints no code and no error, after ngspice read it
 puts "broken cells"

@@ -9,3 +9,58 @@ proc write {name title lines} {
     puts $channel [join $lines \n]
     close $channel
 }
+
+# Add the nets that the rail check of the supply benches reads to a supply
+# stand-in, whose lines end at ".ends supply" or carry more subcircuits after
+# it. A stand-in without fb or gate gets a resistor to gnd on it, the four
+# first-stage nets sit in xamp, and the 32 taps in xdiv follow sense by their
+# weights (0.5 each unless given). A line of special replaces the tap that it
+# drives, and may use the divider's ports sense, gnd, vin and vout. A net
+# named by missing is left out, so that the check meets a lost net.
+proc rail_nets {lines {weights {}} {special {}} {missing {}}} {
+    if {$weights eq {}} {
+        set weights [lrepeat 32 0.5]
+    }
+    set end [lsearch -exact $lines ".ends supply"]
+    set body [lrange $lines 0 $end-1]
+    set nodes {}
+    foreach line $body {
+        if {![string match {[.+*]*} $line]} {
+            lappend nodes {*}[lrange [split $line] 1 end]
+        }
+    }
+
+    # hold fb and gate where the stand-in has neither
+    set added {}
+    foreach net {fb gate} {
+        if {$net ni $nodes && $net ne $missing} {
+            lappend added "rrail_$net $net gnd 1meg"
+        }
+    }
+    lappend added "xamp gnd rail_amp" "xdiv sense gnd vin vout rail_divider"
+
+    # first stage nets
+    set amp [list ".subckt rail_amp gnd"]
+    foreach net {cm comp first first_b} {
+        if {$net ne $missing} {
+            lappend amp "rrail_$net $net gnd 1meg"
+        }
+    }
+    lappend amp ".ends rail_amp"
+
+    # taps, each a share of sense unless special drives it
+    set divider [list ".subckt rail_divider sense gnd vin vout"]
+    for {set k 0} {$k < 32} {incr k} {
+        set own [lsearch -inline -regexp $special "^\\S+ tap$k "]
+        if {"tap$k" eq $missing} {
+            continue
+        } elseif {$own ne {}} {
+            lappend divider $own
+        } else {
+            lappend divider [format "etap%d tap%d gnd sense gnd %.10g" $k $k [lindex $weights $k]]
+        }
+    }
+    lappend divider ".ends rail_divider"
+
+    concat $body $added [lrange $lines $end end] $amp $divider
+}

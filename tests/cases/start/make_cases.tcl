@@ -16,8 +16,11 @@ set line 0.01
 # Write one stand-in from its pwl points, each a {time volts} pair
 # A time of the form ramp+X is written as an expression of the deck's ramp
 # parameter, so the settle window moves with the row's ramp. A resistance
-# puts rout between the source and vout.
-proc level_standin {name points {resistance {}}} {
+# puts rout between the source and vout. The nets that the benches' rail check
+# reads come from rail_nets with every tap at half of sense: VOUT does not
+# follow the code, so the trim search predicts code 31 from the taps, as it
+# finds by solving, and a net named by missing is left out.
+proc level_standin {name points {resistance {}} {missing {}}} {
     global dc line ports title
     set pwl {}
     foreach point $points {
@@ -35,13 +38,13 @@ proc level_standin {name points {resistance {}}} {
         lappend lines "rout drive vout $resistance"
     }
     lappend lines ".ends supply"
-    write $name $title $lines
+    write $name $title [rail_nets $lines {} {} $missing]
 }
 
 # Write a settle stand-in from its excursions after the ramp
 # Each excursion is a triangle {start width millivolts}, its times in ms
 # after the ramp, from and back to the dc level.
-proc settle_standin {name excursions {resistance {}}} {
+proc settle_standin {name excursions {resistance {}} {missing {}}} {
     global dc
     set points [list {0 0} [list ramp $dc]]
     foreach excursion $excursions {
@@ -52,7 +55,7 @@ proc settle_standin {name excursions {resistance {}}} {
         }
     }
     lappend points [list ramp+3e-3 $dc]
-    level_standin settle_$name $points $resistance
+    level_standin settle_$name $points $resistance $missing
 }
 
 # Place the worst point just past and just inside each side of the 12 mV row
@@ -100,7 +103,7 @@ foreach {name level} {dead 0.5 away_past 1.2446 away_inside 1.2444} {
 # it, so that VOUT enters the band for good at the entry time on a slope of
 # its own. The band is 1 % of the final value at 1.8 V, level plus line
 # share, and the pwl alone must come within that band of the dc level.
-proc startup_standin {name peak millivolts entry} {
+proc startup_standin {name peak millivolts entry {missing {}}} {
     global dc line
     set band [expr {0.01 * ($dc + $line * 1.8)}]
     set sign [expr {$millivolts > 0 ? 1 : -1}]
@@ -109,7 +112,7 @@ proc startup_standin {name peak millivolts entry} {
     level_standin startup_$name [list {0 0} [list 10e-6 $dc] [list 30e-6 $dc] \
         [list [format %.10ge-6 $peak] [expr {$dc + $millivolts / 1e3}]] \
         [list [format %.10ge-6 $knee] [expr {$dc + $sign * ($band + 1e-3)}]] \
-        [list [format %.10ge-6 $back] $dc]]
+        [list [format %.10ge-6 $back] $dc]] {} $missing
 }
 
 # Enter the band from above and from below
@@ -126,6 +129,11 @@ level_standin startup_ending_outside [list {0 0} [list 10e-6 $dc] [list 300e-6 $
 # Spike VOUT past the deck's 1 V margin over the rails after it has settled
 level_standin startup_runaway [list {0 0} [list 10e-6 $dc] [list 100e-6 $dc] [list 101e-6 [expr {$dc + 1.7}]] \
     [list 102e-6 $dc] [list 500e-6 $dc]]
+
+# Lose the divider's last tap from a case of each deck that otherwise prints
+# its figure, so that the rail check fails on it
+settle_standin missing {{1.4 0.2 -11.95}} {} tap31
+startup_standin missing 35 30 42 tap31
 
 # Write a supply under another name, and a cut-off one
 foreach prefix {settle startup} {

@@ -17,12 +17,13 @@ set defaults {
     ripple_capacitor 1n ripple_resistor 159.155k pin_resistor 100k
 }
 
-# Write one stand-in supply from its values
-proc supply_standin {name values} {
+# Write one stand-in supply from its values, with tap lines and a lost net
+# passed on to rail_nets
+proc supply_standin {name values {special {}} {missing {}}} {
     global defaults
     set values [dict merge $defaults $values]
     dict with values {}
-    write supply_$name "stand-in for the supply bench test, not a design" [list \
+    write supply_$name "stand-in for the supply bench test, not a design" [rail_nets [list \
         ".param vdd=1.8" \
         ".subckt supply vin gnd vout sense trim0 trim1 trim2 trim3 trim4 wellsel" \
         "rsupply vin gnd $supply" \
@@ -40,7 +41,7 @@ proc supply_standin {name values} {
         "egate gate gnd vin gnd $gate_gain" \
         "rtrim4 trim4 gnd $pin_resistor" \
         "rwell wellsel gnd $pin_resistor" \
-        ".ends supply"]
+        ".ends supply"] {} $special $missing]
 }
 
 # Read a SPICE value with a scale suffix
@@ -95,10 +96,10 @@ supply_standin shift_past [list line_gain [format %.8g [expr {$slope - [get {} a
 
 # Hold one divider tap above the rail, as a false operating point would
 # Every deck must then try each solving method and print no figure.
-set lines [split [string trim [read [open [file join $here supply_nominal.spice]]]] \n]
-set lines [lreplace $lines end end "xdiv vin gnd divider" ".ends supply" \
-    ".subckt divider vin gnd" "etap tap5 gnd vin gnd 1.2" "rtap tap5 gnd 1k" ".ends divider"]
-write supply_outside "a divider tap above vin" [lrange $lines 2 end]
+supply_standin outside {} [list "etap5 tap5 gnd vin gnd 1.2"]
+
+# Leave out one first-stage net, which the rail check must not pass over
+supply_standin missing {} {} first_b
 
 # Write a supply under another name, and a cut-off one
 write supply_misnamed "the subcircuit has the wrong name" [list \

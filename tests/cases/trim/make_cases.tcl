@@ -51,11 +51,28 @@ proc placed {segments code fraction} {
     expr {1.2 / ($high - $fraction * ($high - $low)) - 1}
 }
 
+# Work out the tap weights of a divider, each tap's share of VOUT
+proc weights {segments} {
+    global bottom top
+    set whole [expr {$bottom + $top + [tcl::mathop::+ {*}$segments]}]
+    set result {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend result [expr {[below $segments $code] / $whole}]
+    }
+    return $result
+}
+
 # Write one stand-in supply from its segments and reference error
 # A pin reads high above half of vin. The table holds VOUT at 1.8 V and no
-# load, and a small line share and rout make the trimmed rows differ.
-proc trim_standin {name segments error} {
+# load, and a small line share and rout make the trimmed rows differ. The
+# taps follow the stand-in's own divider unless other segments are given for
+# them, which misleads the search's prediction, and a net named by missing is
+# left out.
+proc trim_standin {name segments error {tap_segments {}} {missing {}}} {
     global ports line_gain out_resistor
+    if {$tap_segments eq {}} {
+        set tap_segments $segments
+    }
     set points {}
     set code 0
     foreach value [outputs $segments $error] {
@@ -66,7 +83,7 @@ proc trim_standin {name segments error} {
     foreach bit {0 1 2 3 4} {
         lappend decode "[expr {1 << $bit}]*u(v(trim$bit) - 0.5*v(vin))"
     }
-    write trim_$name "stand-in for the trim test, not a design" [list \
+    write trim_$name "stand-in for the trim test, not a design" [rail_nets [list \
         ".param vdd=1.8" \
         ".subckt supply $ports" \
         "bcode code gnd v = [join $decode { + }]" \
@@ -74,7 +91,7 @@ proc trim_standin {name segments error} {
         {*}$points \
         "bline level gnd v = v(table)*(1 + $line_gain*(v(vin) - 1.8))" \
         "rout level vout $out_resistor" \
-        ".ends supply"]
+        ".ends supply"] [weights $tap_segments] {} $missing]
 }
 
 # Move the reference by 2 % either way
@@ -118,9 +135,25 @@ near_tie apart_lower 18 0.03 0.11
 # lower neighbour of the code that the bits find
 near_tie tie_under 17 0.12 0.09
 
+# Place code 17 0.99 mV, then 1.01 mV, above code 18, which lies 0.05 mV
+# above 1.2 V, either side of the 1 mV under which the search solves the
+# code below the pair rather than take it from the taps
+near_tie gap_inside 17 1.04 0.99
+near_tie gap_past 17 1.06 1.01
+
 # Place 1.2 V 30 % of a step below code 21, and 70 % below code 9
 trim_standin closer_above [segments] [placed [segments] 21 0.3]
 trim_standin closer_below [segments] [placed [segments] 9 0.7]
+
+# Give the taps segments three times too long, so the prediction falls short
+# of code 19 and then of code 13, and a third as long, so it overshoots code 13
+set long [lrepeat 31 [expr {3 * $segment}]]
+trim_standin taps_under [segments] 0.02 $long
+trim_standin taps_over [segments] -0.02 $long
+trim_standin taps_far [segments] -0.02 [lrepeat 31 [expr {$segment / 3}]]
+
+# Leave out tap 20, which the rail check must report
+trim_standin missing [segments] 0.02 {} tap20
 
 # Keep every code above 1.2 V, then every code below it
 trim_standin all_high [segments] 0.13
