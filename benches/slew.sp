@@ -23,9 +23,10 @@ vstep sense vout dc 0 pwl(0 0 1u 0 1.01u 0.6 21u 0.6 21.01u 0 42u 0)
 * run the steps and check their starting point against the rails; while it
 * fails, again with a 1 ms transient, then with gmin stepping, for the point
 * The first run is on the circuit just loaded, so the loop starts at the
-* method that a reset would give. The step is held to 40 ns, a fiftieth of
-* the 20 to 80 % window. At tt, ss and sf_res_high it read both slews within
-* 0.05 % of a 20 ns step, and the 20 ns step within 0.01 % of a 5 ns step.
+* method that a reset would give. The step is held to 80 ns, a twenty-fifth
+* of the 20 to 80 % window. At tt, ss, ff and sf_res_high it read both slews
+* within 0.12 % of a 20 ns step, and the 20 ns step read them within 0.01 %
+* of a 5 ns step at sf_res_high.
 let method = 1
 let outside = 1
 let rail_start = 1
@@ -39,7 +40,7 @@ while outside and method < 4
   if method = 3
     optran 0 1 0 1u 1m 0
   end
-  tran 10n 42u 0 40n
+  tran 10n 42u 0 80n
   .include benches/rails.inc
   let method = method + outside
 end

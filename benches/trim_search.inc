@@ -24,10 +24,11 @@
 * solved only where the taps put its VOUT less than 1 mV above that of the
 * pair's lower code. Further up it can be neither the closest to 1.2 V nor
 * within 0.1 mV of the closest, and its VOUT is taken from the taps. The
-* prediction solve starts from the freshly loaded circuit and is not used as
-* an output. Every other code is solved from the state that the
-* last solve left, with the trim pins set by alter, and checked against the
-* rails; VOUT under 0.6 V, a dead state that the DC solution can find, fails
+* prediction solve starts from the freshly loaded circuit, and its VOUT stands
+* for code 16, so code 16 is not solved again where the pair or its lower
+* neighbour holds it. Every other code is solved from the state that the
+* last solve left, with the trim pins set by alter. Every solve is checked
+* against the rails; VOUT under 0.6 V, a dead state that the DC solution can find, fails
 * the check too.
 *
 * It leaves trimcode altered to the chosen code, so every later reset of the
@@ -107,7 +108,7 @@ while trim_found = 0
       quit
     end
     if trim_predicted = 0
-      * predict from the taps of the first solve, which is not kept
+      * predict from the taps of the first solve, and keep its VOUT for code 16
       let trim_trial = 0
       while trim_trial < 32
         set trim_net = xdut.xdiv.tap{$&trim_trial}
@@ -125,6 +126,7 @@ while trim_found = 0
         let trim_trial = trim_trial + 1
       end
       let trim_level = v(vout)*trim_tap[16]
+      let trim_vout[16] = v(vout)
       let trim_predicted = 1
       echo "trim search: code $&trim_code predicted"
     else

@@ -178,9 +178,9 @@ set flat [pick $printed(noise_flat) vout_noise_uvrms]
 check "the noise grows as the corner rises: $low, $mid, $flat uVrms" {$low ne {} && $mid ne {} && $flat ne {} && $low < $mid && $mid < $flat}
 
 # Check that the taps, weighed by the trim law, let the trim search predict
-# code 15 from its solve at code 16, so that it solves codes 16, 15 and 16 and
-# takes code 14, 4 mV above code 15, from the taps, in every run that it
-# finishes
+# code 15 from its solve at code 16, so that it solves code 16, which also
+# stands for code 16 in the pair, and code 15, and takes code 14, 4 mV above
+# code 15, from the taps, in every run that it finishes
 set counts {}
 foreach key [array names printed] {
     lappend counts [pick $printed($key) trim_solves]
@@ -193,7 +193,7 @@ foreach key [array names printed] {
     }
 }
 set counts [lsort -unique $counts]
-check "the trim search predicts code 15 and solves [join $counts " or "] codes in every step and noise run" {$counts eq {3}}
+check "the trim search predicts code 15 and solves [join $counts " or "] codes in every step and noise run" {$counts eq {2}}
 
 # Check that a point outside the rails at 5 mA voids the noise figures
 # The trim search at no load passes, and the noise deck's own solve is tried
@@ -207,7 +207,7 @@ set transients [regexp -all {Transient op started} $log]
 set gmin [regexp -all {Starting dynamic gmin stepping} $log]
 check "noise_outside prints no noise figure, after $tries solves on the circuit loaded afresh, one by transient ($transients) and one by gmin stepping ($gmin)" \
     {[pick $result vout_noise_uvrms] eq {} && [pick $result noise_1k_nv_per_rthz] eq {} && [pick $result trim_code] eq 15
-        && [pick $result trim_solves] == 3 && $tries == 3 && $transients == 1 && $gmin == 1
+        && [pick $result trim_solves] == 2 && $tries == 3 && $transients == 1 && $gmin == 1
         && [string match "*\nno operating point with the divider*" $log]}
 
 # Check that a run with a node past the rails prints no undershoot
