@@ -60,6 +60,14 @@ proc pick {result figure} {
     expr {[dict exists $result $figure] ? [dict get $result $figure] : {}}
 }
 
+# Read a whole text file
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Read a SPICE number with its scale suffix
 proc spice_number {text} {
     if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $text -> mantissa suffix]} {

@@ -278,10 +278,7 @@ foreach name {stuck misnamed garbled} {
 # Read the log of one run
 proc run_log {deck name load} {
     global work
-    set channel [open [file join $work [file rootname [file tail $deck]]_[file rootname [file tail $name]]_$load.log]]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [read_text [file join $work [file rootname [file tail $deck]]_[file rootname [file tail $name]]_$load.log]]
 }
 
 # Check that a divider tap outside the rails voids both decks: the loop deck

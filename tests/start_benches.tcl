@@ -43,10 +43,7 @@ proc figures {deck name run parameters} {
 # Read the log of one run
 proc run_log {deck run} {
     global work
-    set channel [open [file join $work ${deck}_$run.log]]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [read_text [file join $work ${deck}_$run.log]]
 }
 
 # Read a stand-in: the level's dc value and pwl, the line share and rout

@@ -37,10 +37,7 @@ proc figures {deck name} {
 # Read a log that a run left
 proc run_log {run} {
     global work
-    set channel [open [file join $work $run.log]]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [read_text [file join $work $run.log]]
 }
 
 # Read a stand-in: the last word of each element line, and the trim's step

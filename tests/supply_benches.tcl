@@ -32,10 +32,7 @@ proc figures {deck name {extra {}}} {
 # Read the log of one run
 proc run_log {run} {
     global work
-    set channel [open [file join $work $run.log]]
-    set log [read $channel]
-    close $channel
-    return $log
+    return [read_text [file join $work $run.log]]
 }
 
 # Read a stand-in: the last word of each element line, and the params, up to

@@ -61,10 +61,7 @@ close $channel
 # Read the log of one run
 proc run_log {run} {
     global work
-    set channel [open [file join $work $run.log]]
-    set log [read $channel]
-    close $channel
-    return $log
+    return [read_text [file join $work $run.log]]
 }
 
 proc standin {name} {
