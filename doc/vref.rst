@@ -187,7 +187,7 @@ The supply current is 7.88 uA at tt (7.8825 uA in ``signoff run signoff/supply.t
 Benches
 -------
 
-``benches/vref.sp`` prints the supply current at the corner's own supply and temperature, the drift over a DC sweep from -20 to 85 degC in 1 degC steps (``drift_mv``, the reference_drift row), the level at 27 degC (``vref_mv``), the DC line sensitivity from VIN 1.55 to 1.95 V (``line_dc_mv_per_v``) and the line sensitivity from an AC run at 1 kHz (``line_1k_mv_per_v``). ``benches/vref_startup.sp`` ramps VIN to 1.55 V in 1 us or 10 ms from 0 V on every node with no nodesets, and prints the signed worst difference between vref and the same deck's DC operating point from 1 ms to 2 ms after the ramp (``vref_error_mv``). It integrates with Gear's method, because the trapezoidal rule rang by about 2 mV from step to step on the slow tail at a 2 us step. ``benches/vref_op.sp`` prints the least VDS over VDSAT of every mirror, cascode and diode device (``saturation_margin_mv``, with the device named in the log) and the larger start-up pull-up current (``startup_ua``). It reads devices by their schematic names, so it runs on the schematic only.
+``benches/vref.sp`` prints the supply current at the corner's own supply and temperature, the drift over a DC sweep from -20 to 85 degC in 5 degC steps (``drift_mv``, the reference_drift row), the level at 27 degC (``vref_mv``), the DC line sensitivity from VIN 1.55 to 1.95 V (``line_dc_mv_per_v``) and the line sensitivity from an AC run at 1 kHz (``line_1k_mv_per_v``). ngspice solves every point of a temperature sweep afresh, by gmin stepping, so in 1 degC steps the sweep set the run time (13.8 s for a run at tt on one core, 3.8 s in 5 degC steps). The 5 degC steps give the same drift to the digits printed at six of the seven corners, and 7.709 mV against 7.713 mV at fs_res_low, whose curve peaks inside the range. The line sweep solves only its two ends, which gave the line sensitivity of 0.05 V steps within 1e-6 mV/V at the seven corners and on two samples at fs and 85 degC (ngspice runs of the decks that signoff wrote, outside signoff). ``benches/vref_startup.sp`` ramps VIN to 1.55 V in 1 us or 10 ms from 0 V on every node with no nodesets, and prints the signed worst difference between vref and the same deck's DC operating point from 1 ms to 2 ms after the ramp (``vref_error_mv``). ``benches/vref_startup.sp`` integrates with Gear's method, because the trapezoidal rule rang by about 2 mV from step to step on the slow tail at a 2 us step. ``benches/vref_op.sp`` prints the least VDS over VDSAT of every mirror, cascode and diode device (``saturation_margin_mv``, with the device named in the log) and the larger start-up pull-up current (``startup_ua``). It reads devices by their schematic names, so it runs on the schematic only.
 
 The own rows of ``signoff/supply.toml`` hold these figures.
 
