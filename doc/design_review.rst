@@ -234,3 +234,41 @@ The trim search and the settle, startup and step benches were run beyond their r
      - medium (stretch row)
      - None yet. The plan's load-tracking bias or pull-up boost is not built.
      - ``buttile:stretch:load_step_undershoot`` with its figures.
+
+Review of the sign-off time
+---------------------------
+
+The supply's sign-off was cut to 0.55 of its processor time on two cores, not the half that the plan asks, by solving each point from the state before it, predicting the trim code from the taps, and removing slow control loops and sweep points (doc/supply.rst, Sign-off time; ``buttile:ci:supply_time`` in ``signoff/pending``). Each change was run on stand-ins and on the whole block before it landed, and the cases below were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A solve from a solved state can settle on a false point where a fresh solve does not (loop bench, tt, 1.95 V, 200 uA, from the first checked runs), so solving from the state before it could pass a false point into a figure.
+     - high
+     - Every solve is checked, the operating point of every ac and noise analysis too (``.options keepopinfo``), and a point that fails is solved again on the circuit loaded afresh, then by transient and by gmin stepping. At tt, 1.95 V and 200 uA the point from the state before it failed the check and the fallback gave the checked figure.
+     - ``tests/supply_benches.tcl``, ``tests/loop_benches.tcl``, ``tests/start_benches.tcl`` and ``tests/stretch_benches.tcl`` (a tap above vin, where each deck tries every method and prints nothing); every corner point of ``signoff run signoff/supply.toml``.
+   * - A rail check passed a point when a net of its list did not exist, because ngspice only warns ("vector ... is not available").
+     - high
+     - ``benches/rails.inc`` reads each net's length and fails the point on a missing net, naming it.
+     - a stand-in without one listed net in each of the five bench test scripts and ``tests/trim_search.tcl``, where every deck prints no figure; ``tests/solve_nodes.tcl`` for the list itself.
+   * - A fresh solve and a solve from a solved state settle 78 uV apart at VOUT (tt, 1.8 V), so a figure whose two points came by different paths, as after one fallback, moved the load regulation by a third of its value. A tighter reltol did not change it.
+     - medium
+     - The cause is gmin across the trim multiplexer's off switches. ``signoff/supply.toml`` sets ``gmin=1e-13``, which brings the gap to 7.7 uV. 1e-15 brought it to 0.023 uV but let a trim sample and a reference sample settle on false points.
+     - studies/solve_scatter; the full ``signoff run signoff/supply.toml`` with each setting (doc/supply.rst, Simulation hazard).
+   * - A prediction of the trim code from the taps is wrong where the taps do not follow the divider's law, for example a shorted or open segment.
+     - medium
+     - The search confirms the predicted code and walks one code at a time until two codes straddle 1.2 V, so a wrong prediction costs solves and never the code. Only the code below the pair is taken from the taps, where they put it at least 1 mV above the pair, ten times the tie rule's 0.1 mV.
+     - ``tests/trim_search.tcl`` (taps that predict 17 for 19, 8 for 13 and 14 for 13, and the code below the pair 0.99 and 1.01 mV above it).
+   * - Checking the step bench's whole transient against the rails at 0.2 V made its own runaway check of 1 V unreachable, and a runaway then read as a failed operating point and ran the 25 us transient three times.
+     - low
+     - The slew and step benches check the first point of the transient, their operating point, and keep the runaway check over the whole run.
+     - ``tests/stretch_benches.tcl`` (step_runaway) and ``tests/loop_benches.tcl`` (supply_outside on the slew deck).
+   * - ngspice turns the body of the kit's res_xhigh_po into a behavioural resistor and drops the body model's tc1 and tc2, so the body keeps its resistance from -20 to 85 degC (1.356 uA through L 100 um at 1 V, within 2e-5, at tt). The reference's seven bodies and the divider are simulated without their temperature coefficient.
+     - medium
+     - None yet. The divider's ratio does not depend on it, but the reference's drift figure may.
+     - ``buttile:model:xhigh_po_tc``.

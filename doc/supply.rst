@@ -68,9 +68,11 @@ Simulation hazard
 
 The res_xhigh_po model's resistance falls to zero and then turns negative some tens of volts across a body, beyond which it runs in a constant-current regime. The divider's string is long and lightly loaded, and ngspice can settle there on a false DC point: taps at tens of volts, ``cm`` near 1e8 V, vout near vin or near 0.3 V. studies/divider_points sweeps the divider alone over seven corners and still finds 11 single false sweep points, none of them at a fresh operating point, and exits with an error. Clamps on the taps, nodesets, a larger iteration limit and 200 source steps were tried on the block and did not remove the false points. A transient of 20 us from zero was not yet settled (the PSRR read 5 dB off), and one of 1 ms was.
 
-Every regulator bench therefore solves by source stepping alone (``.options noopiter gminsteps=0``) and checks the point: vout, fb, the gate node, ``cm``, ``comp``, ``first``, ``first_b`` and all 32 taps must lie between 0.2 V below gnd and 0.2 V above vin. While a node lies outside, the bench solves again, first by a transient from zero whose state after 1 ms is taken as the point, then by gmin stepping. After three failed solves it prints a message and no figure, so signoff fails the run. Where a point came from the transient, signoff notes that the bench's operating point converged only by ngspice's transient fallback; the rail check is what the bench holds it to, and the 1 ms transient is 50 times the 20 us that left the PSRR 5 dB off. The transient's steps are held to 1 us. On sample 10 of the trim rows at tt, where source stepping found a false point at every code, 1 us steps gave the trimmed error within 0.11 uV of 100 ns steps in 2.4 times less time (three ngspice runs of the CI deck outside signoff). ``tests/solve_nodes.tcl`` checks that every node in each check list is a net of the netlists, since ngspice skips a test on a missing node with only a warning.
+Every regulator bench therefore solves by source stepping alone (``.options noopiter gminsteps=0``) and checks every point with ``benches/rails.inc`` against the nets listed in ``benches/solve_setup.inc``: vout, fb, the gate node, ``cm``, ``comp``, ``first``, ``first_b`` and all 32 taps must lie between 0.2 V below gnd and 0.2 V above vin. ngspice only warns when a vector does not exist, so the check reads each net's length first, and a net that the netlist lacks fails the point with the message ``rail check: no net NAME``. While a point fails, the bench solves again, first on the circuit loaded afresh by ``reset``, then by a transient from zero whose state after 1 ms is taken as the point, then by gmin stepping. After the last method fails it prints a message and no figure, so signoff fails the run. Where a point came from the transient, signoff notes that the bench's operating point converged only by ngspice's transient fallback; the rail check is what the bench holds it to, and the 1 ms transient is 50 times the 20 us that left the PSRR 5 dB off. The transient's steps are held to 1 us. On sample 10 of the trim rows at tt, where source stepping found a false point at every code, 1 us steps gave the trimmed error within 0.11 uV of 100 ns steps in 2.4 times less time (three ngspice runs of the CI deck outside signoff). ``tests/solve_nodes.tcl`` checks that every net of the list is a net of the netlists and that every bench reads it.
 
-ngspice solves the operating point again for each ac or tran analysis, and that second solve, starting from a solved state, can settle on a false point where a fresh solve does not. The first full signoff run with checked points showed it at two corner points of the loop bench: at tt, 1.95 V and 200 uA, the checked point was correct, and the next solve put the taps at 20 to 48 V and vout at 0.33 V, so the AC runs gave a loop gain of -240 dB and the bench printed no phase margin. On mismatch samples, 4 of 210 PSRR runs read about 0 dB in the same way. A fresh solve repeats exactly, so every solve and every analysis now runs on the circuit loaded afresh by ``reset``, with its alters and the solve method that passed, and gets the point that was checked. ``signoff run signoff/supply.toml`` after that change gave every figure at every corner point. The mismatch probe below repeats the sample runs.
+ngspice solves the operating point again for each ac, noise or tran analysis, and a solve that starts from a solved state can settle on a false point where a fresh solve does not. The first full signoff run with checked points showed it at two corner points of the loop bench: at tt, 1.95 V and 200 uA, the checked point was correct, and the next solve put the taps at 20 to 48 V and vout at 0.33 V, so the AC runs gave a loop gain of -240 dB and the bench printed no phase margin. On mismatch samples, 4 of 210 PSRR runs read about 0 dB in the same way. The benches first answered this by loading the circuit afresh before every solve and every analysis, and the reloads then cost more than the solves (Sign-off time). A bench now solves each point from the state that the solve before it left, with the new values set by ``alter``, and keeps the operating point of every ac and noise analysis beside it (``.options keepopinfo``), where the rail check reads it. A false point is caught where it happens, and only then is the circuit loaded afresh. The step and noise benches still reload before their analysis, because a noise analysis from the solved state once failed to converge, and the transients of the slew and step benches are checked at their first point.
+
+A solve on the freshly loaded block and a solve from a solved state do not settle on the same point at ngspice's default gmin of 1e-12 S. At tt, VIN 1.8 V and no load VOUT differs by 78 uV, nearly all of it across the divider's top resistor, and reltol, vntol, abstol and the linear solver do not change that. The gap comes from picoampere currents in the trim multiplexer's off switches, which gmin sets, and it scales with gmin: 7.7 uV at 1e-13 S and 0.023 uV at 1e-15 S. At 1e-15 S both solves settle at 1.200493 V, 38 uV below the fresh and 116 uV below the warm point of the default gmin (studies/solve_scatter). Mixed in one figure, as when the rail check sends one of two points back to ``reset``, the two states moved the load regulation by a third of its value. ``signoff/supply.toml`` therefore sets ``gmin=1e-13`` in its [spice] options, which brings the gap to 7.7 uV, a tenth of its value at the default. ``gmin=1e-15`` closed it to 0.023 uV, but in a full sign-off run with it one trim sample at tt, VIN 1.55 V and no load found no operating point, and one reference sample at fs, -20 C and 1.95 V settled on a false point whose saturation margin read -6796 mV, so that setting is not used.
 
 A transient from 0 V can fall into the same false state. In the first runs of the settle bench, with the trapezoidal rule and ngspice's default trtol of 7, one step just after the 1 us ramp threw several taps to tens of volts at once, and they stayed there. Five of the 56 cases failed in this way, with VOUT ending anywhere from 0 V to VIN (``signoff run signoff/supply.toml``, first settle deck). Which cases failed depended only on the step sequence. Gear integration with steps held to 2 us passed all five, but held to 10 us or to 1 us it failed another case. With trtol=1 the truncation error check refuses such a step, and every case checked so far passed on its first transient. The settle, startup and step benches therefore integrate by gear with trtol=1 (settle and startup) and check every listed node over the whole transient, within 1 V of the rails, and at its end, within 0.2 V. Settle and startup run the transient again with other step settings while a node is outside, and print nothing when every setting fails. The step bench prints nothing at once.
 
@@ -351,7 +353,7 @@ Every bench ties the p-well to the source unless a row sets ``wellsel=0``. The t
      - ``phase_margin_deg``, ``crossover_hz``, ``loop_gain_dc_db``, ``loop_gain_1k_db``, ``bleeder_phase_margin_deg``
      - phase_margin, phase_margin_bleeder (own)
    * - ``benches/slew.sp``
-     - ``gate_slew_up_v_per_us`` and ``gate_slew_down_v_per_us``: sense is lifted 0.6 V above vout for 20 us and dropped back at 1 mA, and each slew is the slope of the gate between 20 and 80 % of its move, with the transient's steps held to 20 ns (both slews within 0.01 % of 5 ns steps at sf_res_high)
+     - ``gate_slew_up_v_per_us`` and ``gate_slew_down_v_per_us``: sense is lifted 0.6 V above vout for 20 us and dropped back at 1 mA, and each slew is the slope of the gate between 20 and 80 % of its move, with the transient's steps held to 80 ns (both slews within 0.12 % of 20 ns steps at tt, ss, ff and sf_res_high, and 20 ns within 0.01 % of 5 ns at sf_res_high)
      - gate_slew_up, gate_slew_down (own)
    * - ``benches/trim.sp``
      - ``trim_code`` and ``trim_vout_v`` from the search, then ``vout_trimmed_v`` and ``vout_error_mv``, VOUT minus 1.2 V at the row's VIN and load with the code held
@@ -405,11 +407,241 @@ The own rows of ``signoff/supply.toml``:
 Trim search
 -----------
 
-``benches/trim_search.inc`` is the trim search, in ngspice control language, and every bench that needs a trimmed output includes it between its control blocks, before its first analysis. It runs at VIN 1.8 V and no load, at the run's own temperature and mismatch sample. VOUT falls as the code rises, so from trim4 down each bit is set and kept while VOUT stays at or above 1.2 V. The code found is then compared with both neighbours, and the search returns the lowest of the three codes whose VOUT lies within 0.1 mV of the one closest to 1.2 V. That is the tie rule of the exhaustive sweep of the calibration step too, so with two shorted taps both give the same code. Every trial is solved on the circuit loaded afresh and checked against the rails, as in every bench. The search alters ``trimcode`` to the chosen code, so each later solve of the bench runs at it, and prints ``trim_code`` and ``trim_vout_v``. It takes five to seven solves, about 4 s of a run.
+``benches/trim_search.inc`` is the trim search, in ngspice control language, and every bench that needs a trimmed output includes it between its control blocks, before its first analysis. It runs at VIN 1.8 V and no load, at the run's own temperature and mismatch sample. VOUT falls as the code rises, and the search returns the code that a binary search from trim4 down returns, the highest code whose VOUT is at or above 1.2 V (code 0 when none is). That code is then compared with both neighbours, and the search returns the lowest of the three codes whose VOUT lies within 0.1 mV of the one closest to 1.2 V. That is the tie rule of the exhaustive sweep of the calibration step too, so with two shorted taps both give the same code.
 
-The search reads the load off the current source ``iload``, or off the resistor ``rload`` where the bench sets the variable ``trim_rload`` (settle.sp). It runs at the temperature of each run, so a run at -20 degC is trimmed at -20 degC.
+The search does not set the bits one by one. Its first solve, at code 16 on the freshly loaded circuit, predicts the code from the tap voltages: the loop holds the selected tap at the reference, so VOUT at code c is VOUT at code 16 times tap 16 over tap c, and the prediction is the highest code where that is at or above 1.2 V. The search then solves the predicted code and the one above it, and walks one code at a time until two neighbouring codes straddle 1.2 V, which makes them the binary search's code and the next. A wrong prediction costs a solve for each step of the walk but never changes the code. The code below the pair, whose VOUT is higher still, is solved only where the taps put its VOUT less than 1 mV above that of the pair's lower code. Further up it can be neither the code closest to 1.2 V nor within the 0.1 mV of the tie rule, and its VOUT is taken from the taps; the search then prints ``trim search: code N taken from the taps``. One code step moves VOUT by about 9 mV (Results). The first solve also stands for code 16, so the search does not solve code 16 again. That solve starts from the freshly loaded circuit and the others from a solved state, which at the sign-off's gmin puts them up to 7.7 uV apart (Simulation hazard), far under the 0.1 mV of the tie rule. Every other code is solved from the state that the solve before it left, with the trim pins set by ``alter`` on their controlled sources, and checked against the rails as in every bench. VOUT under 0.6 V at a code, a dead state that the DC solution can find, fails the check too.
 
-``tests/trim_search.tcl`` runs ``benches/trim.sp`` on stand-in supplies whose VOUT follows the divider's law from a table of 32 codes, and compares the code with a sweep of all 32 codes under the same tie rule. The cases are reference errors of +2 % and -2 %, taps 16 and 17 shorted with 1.2 V on each side of the tied value, outputs 0.09 and 0.11 mV apart around the tie limit, the closer neighbour above and below, both ends of the range, and broken cells. All agree with the sweep. Three shorted taps in a row (15, 16 and 17) do not: the search compares only its own neighbours and returns 16, where the sweep returns 15. That case stays in the test as the listed miss ``buttile:test:trim_three_taps``. The planted fault shorts only two taps.
+The search alters ``trimcode`` to the chosen code and sets the trim pins to it, gives the bench back the row's VIN and load, and prints ``trim_code``, ``trim_vout_v`` and ``trim_solves``. It takes three solves when the prediction is right, and two where the code found or the one above it is 16. In the sign-off of commit c93200d (Sign-off time) the predicted code and the one above it straddled 1.2 V in all 332 searches, and the search returned one of the two. The eight searches that took four or five solves are the trim runs of mismatch samples 10 and 19 at tt, where a solve fell back to the circuit loaded afresh. The search reads the load off the current source ``iload``, or off the resistor ``rload`` where the bench sets the variable ``trim_rload`` (settle.sp). It runs at the temperature of each run, so a run at -20 degC is trimmed at -20 degC.
+
+``tests/trim_search.tcl`` runs ``benches/trim.sp`` on stand-in supplies whose VOUT follows the divider's law from a table of 32 codes, with taps that follow the stand-in's own divider, and compares the code with a sweep of all 32 codes under the same tie rule. The cases are reference errors of +2 % and -2 %, taps 16 and 17 shorted with 1.2 V on each side of the tied value, outputs 0.09 and 0.11 mV apart around the tie limit, the closer neighbour above and below, both ends of the range, taps that mislead the prediction below the code (17 for 19, and 8 for 13) and above it (14 for 13), a lost tap, and broken cells. All agree with the sweep. Three shorted taps in a row (15, 16 and 17) do not. The search returns 16, the code that the binary search returned there too, because both compare only the code found and its neighbours, while the sweep returns 15. That case stays in the test as the listed miss ``buttile:test:trim_three_taps``. The planted fault shorts only two taps.
+
+Sign-off time
+-------------
+
+``signoff run signoff/supply.toml`` runs every corner, at-point and mismatch sample as its own ngspice process, so nothing can be shared between runs and each run must get cheaper by itself. ``tools/runcost.tcl`` reads a sign-off's run folders and prints, for each bench and each fault's rerun, the runs, the circuit loads, the solves (one for each op, dc, ac, noise or tran command) and the processor-seconds, taken as the wall time of each single-threaded ngspice run. ``tests/runcost.tcl`` tests it on written run folders.
+
+The table compares commit 1f75fa8, before the changes below, with commit c93200d. Both sign-offs ran at once from clean checkouts, each held to two cores of its own (``taskset -c 0,1 signoff run -j 2`` and ``taskset -c 2,3``), as CI on two cores would run them. For their first 31 minutes a clean-clone CI run held to cores 4 and 5 ran beside them, and for 4 minutes a timing study on core 7, so the machine was never quiet; both sign-offs shared it alike while both ran, and 1f75fa8 ran its last 24 minutes without c93200d beside it, the last 18 of them alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 14 14 16 16
+
+   * - bench
+     - runs
+     - loads, before / after
+     - solves, before / after
+     - processor-s, before
+     - processor-s, after (ratio)
+   * - trim
+     - 148
+     - 1190 / 173
+     - 1042 / 557
+     - 1377
+     - 690 (0.50)
+   * - fault mim_quarter: loop
+     - 56
+     - 392 / 56
+     - 336 / 224
+     - 1166
+     - 493 (0.42)
+   * - loop
+     - 56
+     - 392 / 56
+     - 336 / 224
+     - 585
+     - 246 (0.42)
+   * - settle
+     - 56
+     - 483 / 114
+     - 427 / 278
+     - 562
+     - 434 (0.77)
+   * - vref_op
+     - 942
+     - 942 / 942
+     - 942 / 942
+     - 450
+     - 390 (0.87)
+   * - vref
+     - 37
+     - 37 / 37
+     - 148 / 185
+     - 424
+     - 98 (0.23)
+   * - dropout
+     - 65
+     - 560 / 66
+     - 495 / 321
+     - 400
+     - 231 (0.58)
+   * - slew
+     - 37
+     - 112 / 37
+     - 75 / 37
+     - 380
+     - 115 (0.30)
+   * - step
+     - 7
+     - 61 / 14
+     - 54 / 27
+     - 185
+     - 133 (0.72)
+   * - load
+     - 21
+     - 183 / 21
+     - 162 / 102
+     - 138
+     - 93 (0.67)
+   * - psrr
+     - 21
+     - 183 / 21
+     - 162 / 81
+     - 128
+     - 76 (0.59)
+   * - startup
+     - 7
+     - 61 / 15
+     - 54 / 35
+     - 105
+     - 64 (0.61)
+   * - fault pass_width_quarter: dropout
+     - 7
+     - 61 / 7
+     - 54 / 34
+     - 91
+     - 51 (0.56)
+   * - fault vref_no_kick: vref_startup
+     - 28
+     - 28 / 28
+     - 56 / 56
+     - 67
+     - 67 (1.01)
+   * - noise
+     - 7
+     - 61 / 14
+     - 54 / 27
+     - 48
+     - 22 (0.46)
+   * - vref_startup
+     - 28
+     - 28 / 28
+     - 56 / 56
+     - 38
+     - 29 (0.76)
+   * - iq
+     - 7
+     - 14 / 7
+     - 7 / 7
+     - 8
+     - 9 (1.11)
+   * - total
+     - 1530
+     - 4788 / 1636
+     - 4460 / 3193
+     - 6150
+     - 3240 (0.53)
+
+The ratio of processor time, user and system time of the whole ``signoff run`` from the shell's ``time``, is 0.55 (2957 s against 5369 s), and the sum of the run folders' times gives 0.53 (3240 s against 6150 s; the folders count waiting time too, which the fault reruns have most of). That misses the half that the plan asks for (CI time), and ``signoff/pending`` holds it as ``buttile:ci:supply_time``. The ratio depends on how many runs share the machine, and it was not the same in every measurement:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - How the two sign-offs ran
+     - 1f75fa8 (s)
+     - later commit (s)
+     - ratio
+   * - at once, two cores each (the table above)
+     - 5369
+     - 2957 (c93200d)
+     - 0.55
+   * - at once, four cores each, ``-j 4``; 1f75fa8 on cores 0 to 3, with short single ngspice runs beside them
+     - 6256
+     - 3331 (91b0066)
+     - 0.53
+   * - at once, four cores each, ``-j 4``; 1f75fa8 on cores 4 to 7
+     - 6414
+     - 4075 (c93200d)
+     - 0.64
+   * - one after the other, all eight cores, ``-j 8``
+     - 6094
+     - 4475 (91b0066)
+     - 0.73
+
+Commit 91b0066 lacks only the 80 ns slew steps and the reuse of the trim search's first solve. The same commit c93200d took 4075 s in one four-core run and about 3220 s in the next on the same cores (the second figure is the shell's total less that of the 1f75fa8 run, which ended while it ran), while 1f75fa8 took 5369 to 6414 s in every run. The later benches lose more when eight of their runs share the machine. A likely reason, which was not checked, is that they spend their time in Newton iterations over the block, which share the processor's cache, while the earlier ones spent much of theirs reading the netlist again at every ``reset``. CI must end within 60 minutes on two cores, where the ratio is the one of the table above.
+
+What each change saved, from the counts and from single runs of one deck outside signoff:
+
+- Solving each point from the state that the solve before it left, with the trim pins and loads set by ``alter``, instead of loading the circuit afresh before every solve and every analysis (Simulation hazard). Loads fell from 4788 to 1636 over the 1530 runs. One load of the block costs about as much as one solve.
+- Predicting the trim code from the taps of one solve at code 16 and confirming it and the code above (Trim search). The trim bench solves 557 times in 148 runs against 1042 before, and the search takes two or three solves against seven or more. Taking the code below the pair from the taps where it lies 1 mV or more above the pair, and letting the first solve stand for code 16, saved about one solve more in every search.
+- The loop bench's search for the crossover, written with ngspice's vector functions instead of a loop over the 1100 points, took its run at tt, 1.55 V and 1 mA from 9.4 to 4.3 s with the same figures.
+- The reference bench sweeps temperature in 5 degC steps instead of 1 degC, which gave the same drift within 0.004 mV at every corner, and reads its DC line sensitivity from two points, 1.55 and 1.95 V, instead of nine, the same to six digits.
+- The slew bench's steps are held to 80 ns instead of 20 ns, which reads both slews within 0.12 % of 20 ns steps at tt, ss, ff and sf_res_high. One run at sf_res_high took 3.8 s instead of 11.5 s.
+- ``gmin=1e-13`` (Simulation hazard) showed no cost that single runs can tell apart: 0.92 to 1.21 times the default on seven decks at tt (studies/solve_scatter, Cost).
+
+Ideas that were tried and not kept:
+
+- A warm solve that starts with a plain Newton iteration from the solved state, without source stepping: ngspice starts every operating point from its junction guesses, the iteration fails after its 100 steps, and source stepping follows, so each solve cost 100 iterations more.
+- A DC sweep over a code source, to solve all 32 codes by continuation: at tt it took 120 s and 64694 iterations, most steps fell back to source stepping or to the transient solve, and code 8 settled on a false point at 1.7995 V.
+- Source stepping alone for the reference's operating point: on 24 vref_op decks it gained nothing and moved saturation margins by up to 0.4 mV.
+- One bench for the psrr and load rows, which share their at-points: each row's figure is named by its bench in the locked specification (``psrr.psrr_db``, ``load.regulation_mv``), so one bench cannot serve both.
+- Fewer AC points below the loop's crossover: ngspice's ``ac`` takes one grid, and a second grid would cost a second operating point, about 0.5 s, against about 0.1 s that 10 points a decade below 1 kHz would save in each sweep. The four AC sweeps of a loop run take about 1.1 s of its 4.7 s (tt, 1.55 V, 1 mA, run outside signoff), and the loop bench keeps 100 points a decade from 10 mHz to 1 GHz.
+
+Every figure of the specification's rows was compared between 1f75fa8 and c93200d, in the two four-core sign-offs that ran at once on cores 4 to 7 and 0 to 3, at all 1625 points that both print (``values.csv`` of each run, which the two c93200d runs printed alike to the last digit). The largest changes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 52
+
+   * - Row
+     - Largest change
+     - Where, and why
+   * - phase_margin, phase_margin_bleeder
+     - 0.027 deg, 0.047 deg
+     - fs_res_low, 5 mA, 1.55 V and sf, 50 uA, 1.95 V; within the stated tolerance of 0.2 deg
+   * - psrr_1k
+     - 0.0072 dB
+     - fs_res_low, 1.55 V; within the stated 0.1 dB
+   * - trimmed_output, trimmed_output_mismatch
+     - 0.034 mV, 0.037 mV
+     - ss, 5 mA, 1.55 V and tt sample 2, no load, 1.95 V; within the stated 0.05 mV. No trimmed figure moved by a tenth of a code step, so every search chose the code it chose before.
+   * - startup_settles
+     - 0.093 mV
+     - the offset of a fresh running point, gone (Results)
+   * - load_regulation
+     - 0.0092 mV of 0.283 mV
+     - ss, 1.55 V; the median change is 0.13 uV
+   * - vin_low_output, vin_low_output_well_ground
+     - 0.0007 %, 0.0017 %
+     - ss; ff with the p-well grounded
+   * - load_step_undershoot
+     - 0.091 mV of 170.9 mV
+     - sf_res_high
+   * - startup_time
+     - 0.041 us of 7.23 us
+     - sf_res_high
+   * - gate_slew_up, gate_slew_down and their mismatch rows
+     - 0.11 %, 0.20 %
+     - ss and fs_res_low; the 80 ns steps
+   * - amp_saturation
+     - 0.157 mV of 247.7 mV
+     - tt, -20 degC
+   * - vref_saturation_mismatch
+     - 0.639 mV of 114.1 mV
+     - fs, -20 degC, 1.95 V, sample 3; the bench is unchanged, and only gmin moved it. The other 539 points moved by 0.009 mV or less.
+   * - vref_startup_settles
+     - 0.056 mV
+     - ss, 27 degC, 1 us ramp; unchanged bench, gmin
+   * - reference_drift, vref_line_dc, vref_line_1k
+     - 0.003 mV, 0.0026 mV/V, 0.0026 mV/V
+     - 5 degC steps and gmin
+
+No row changed its verdict, and the same 12 mismatch samples stay under the gate-slew limit.
+
+Extraction and the budget on two cores
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan gives the supply's sign-off, faults included, 40 minutes on 2 cores, which is 4800 processor-seconds, on the extracted block. studies/extraction_cost runs one short deck of two built gallery cells on the schematic and on the extracted netlist, back to back on one core: the extracted run takes f = 2.0 times as long for gallery_string, whose 66 devices carry 2889 parasitic elements, and 1.04 times for gallery_cout, with 84. In a long run, where the fixed cost of starting ngspice fades, f tends to the ratio of one Newton iteration, 3.2 and 4.8 in those cells. The study judges that a block of about 330 devices extracted at the string's density would cost 5 to 10 times the schematic per iteration, and one at the output capacitor's density about 1.1 times. The schematic sign-off now takes 2957 processor-seconds on 2 cores, so the budget holds for f up to about 1.6, less the time that extraction and the rebuilt copies of layout faults take. An extraction as sparse as gallery_cout fits; one as dense as gallery_string does not, and the layouts must keep the parasitic elements of body, well and supply nets few. f is measured on the first extracted cell of the supply before its layout joins CI.
 
 Results
 -------
@@ -454,8 +686,8 @@ The figures below come from ``signoff run signoff/supply.toml`` on the schematic
      - fs_res_low, 50 uA, 1.95 V; 56 points up to 85.83 deg
    * - startup_settles
      - -12 to 12 mV
-     - +0.093 mV
-     - sf_res_high, 27 degC, no load, 1 us ramp; 56 cases from +0.060 mV
+     - +0.020 mV
+     - fs_res_low, 27 degC, 5 mA, 1 us ramp; 56 cases from -0.010 mV (run of commit c93200d, Sign-off time); +0.093 mV at sf_res_high, 27 degC, no load, 1 us ramp before it
    * - phase_margin_bleeder
      - at least 45 deg
      - 64.05 deg
@@ -513,7 +745,7 @@ The loop bench holds code 16. At the codes that the search picks at the two cros
 Start-up and settling
 ~~~~~~~~~~~~~~~~~~~~~
 
-Every one of the 56 cases of startup_settles settles to within +0.060 to +0.093 mV of its running point, at both ramps, both temperatures and both loads, and every running point regulated at the first solve. 55 cases ran on the first transient and one (sf, 27 degC, 5 mA, 1 us ramp) on the fourth step setting. The figure is positive everywhere by about 0.08 mV: the transient's end state sits that much above the DC solution, about 1e-4 of VOUT, which lies within ngspice's default relative tolerance of 1e-3. The mismatch probe below runs three of the cases on 30 samples each.
+In the CI run of commit 9460e0b every one of the 56 cases of startup_settles settled to within +0.060 to +0.093 mV of its running point, at both ramps, both temperatures and both loads, and every running point regulated at the first solve. 55 cases ran on the first transient and one (sf, 27 degC, 5 mA, 1 us ramp) on the fourth step setting. The figure was positive everywhere by about 0.08 mV. That offset was the gap between a fresh solve and a solve from a solved state at ngspice's default gmin (Simulation hazard): the running point was then solved on the circuit loaded afresh, and the transient's end state sits where a solve from a solved state does. Since the running point is solved from the trim search's state and gmin is 1e-13 S, the 56 cases read -0.010 to +0.020 mV (run of commit c93200d, Sign-off time). 54 of them ran on the first transient and two (sf, 27 degC, no load, 1 us ramp, and ss, -20 degC, 5 mA, 1 us ramp) on the second step setting. The mismatch probe below runs three of the cases on 30 samples each.
 
 Load step, start-up time and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

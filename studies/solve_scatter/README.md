@@ -83,6 +83,20 @@ The setting moves the regulator figures by far less than their old spread: load 
 
 Each ratio comes from a single run, and the spread between repeated runs was not measured. The load bench at reltol 1e-4 reading 0.84 shows that single runs differ by more than the options alone explain. With `gmin=1e-15` every bench took 6 to 26 % longer. The sign-off time is dominated by the trim, loop and settle benches, which took 1.23, 1.06 and 1.12 times as long, so the whole `signoff run signoff/supply.toml` should take about 1.1 to 1.25 times as long with the setting. This is an estimate from these runs, not a timed sign-off. A reltol of 1e-5 would cost up to 1.73 times as much on the settle bench's transient and would not reduce the scatter.
 
+The setting taken, `gmin=1e-13`, was timed later against the default on the benches as they now stand, with `taskset -c 7 tclsh studies/solve_scatter/run_cost.tcl --options 'reltol=1e-3 gmin=1e-13'`, while two sign-offs of the supply ran on four other cores:
+
+| bench, points at tt | reltol=1e-3 (default) | gmin=1e-13 |
+|---|---|---|
+| load, every row point | 14.2 s (1.00) | 13.9 s (0.98) |
+| dropout, every row point | 24.7 s (1.00) | 22.7 s (0.92) |
+| vref, every row point | 3.9 s (1.00) | 4.6 s (1.17) |
+| trim, every row point | 15.2 s (1.00) | 14.5 s (0.95) |
+| trim, VIN 1.55 V, no load | 3.6 s (1.00) | 4.3 s (1.19) |
+| loop, VIN 1.55 V, 1 mA | 4.8 s (1.00) | 5.0 s (1.03) |
+| settle, VIN 1.55 V, 27 degC, no load, 1 us ramp | 7.0 s (1.00) | 8.4 s (1.21) |
+
+The ratios run from 0.92 to 1.21 in single runs, so the cost of the setting is not told apart from the spread of one run to the next; the benches that run every point of their rows, which weigh most in the sign-off, took 0.92 to 1.17 times as long.
+
 ## Cause
 
 The scatter comes from ngspice's gmin, the 1e-12 S conductance that it adds across device junctions, and not from the convergence tolerances. The following was measured on the load deck at tt, no load, VIN 1.8 V, code 16, by one fresh solve followed by warm solves, outside `signoff` on the deck header that `signoff sim` wrote.
