@@ -127,7 +127,16 @@ gallery_cout, the regulator's 7 by 8 output array with no dummy ring, measures 2
 
 ## Continuous integration
 
-`.ci/run` on a clean clone with an empty HOME builds the gallery cells, runs the own tests and runs `signoff run signoff/tiles.toml` whole. Its first green run took 20 s on an 8-core machine. The same run held to 2 cores with `taskset -c 0,1` took 49 s. With the leaf originality check added, a clean-clone run held to 2 cores took 73 s. With the centroid check, its tests and the centroid_order fault added, it again took 73 s on 2 cores. With the string, the two MIM arrays, the ring cell, their benches and the ring_segment fault added, it took 163 s on 2 cores, well inside the 60 minutes that CI allows. The DRC of the seven cells takes about a minute of that, most of it on the two MIM arrays. With the reference, its three benches over their rows and the vref_no_kick fault in signoff/supply.toml added, a clean-clone run held to 2 cores took 250 s. With the reference's rows on mismatch samples and its two resistor-corner crossings added, it took 424 s on 2 cores, 313 s of it in the supply's rows. With the regulator's cells, its six benches over seven corners, its own rows and the three rows of its mismatch probe added, a clean-clone run took 552 s on 8 cores; signoff's run of signoff/supply.toml alone took 6 min 9 s there with 44 min of processor time, most of it in the loop and slew benches. The same clean-clone run held to 2 cores with `taskset -c 0,1` took 1738 s. With the trim search in the load, psrr and dropout benches, the trim, settle, startup, step and noise benches over their rows and the pass-width and output-MIM faults added, a clean-clone run held to 2 cores took 3269 s (commit 9460e0b), 5.5 minutes inside the hour that CI allows. The trim rows take about a fifth of the supply's run: 148 runs with five to seven solves each, and some mismatch samples fall back to the transient solve at every code.
+`.ci/run` on a clean clone with an empty HOME installs the Debian packages that it uses, builds the gallery cells, runs the own tests, runs `signoff run` on signoff/tiles.toml and signoff/supply.toml, and prints signoff/pending. CI must end within 60 minutes and may run on a machine with only 2 cores. Clean-clone runs on this machine, which has 8 cores:
+
+| run | commit | cores | time |
+|---|---|---|---|
+| now | f4a65dd | 2 (`taskset -c 0,1`) | 1805 s |
+| now | caf869d | 8 | 796 s |
+| before the supply's sign-off was cut | 9460e0b | 2 (`taskset -c 0,1`) | 3269 s |
+| before the supply's sign-off was cut | 1f75fa8 | 8 | 836 s |
+
+caf869d and f4a65dd differ only in documentation. Each of the two current runs had the machine to itself. An earlier 2-core run of caf869d on cores 4 and 5 took 1862 s while the two sign-offs of the supply that doc/supply.rst compares (Sign-off time) ran on four other cores. On 2 cores the whole run took 0.55 of the time of the 9460e0b run, which ran in an earlier session. On 8 cores it barely got shorter (796 s against 836 s, also not run back to back). The supply's benches now lose more when eight of their runs share the machine. Most of each run is the supply's sign-off. doc/supply.rst (Sign-off time) gives its processor time by bench, and says why it is 0.55 of what it was rather than the half that the plan asks.
 
 ## The supply block
 
@@ -135,4 +144,4 @@ signoff/supply.toml includes the locked specification of the supply and lists ea
 
 ## Studies
 
-The studies under studies/ hold decisions and checks that the benches do not make. studies/passdev_headroom tabulates the gate voltage that the native pass device needs at 5 mA and VIN 1.55 V over width, corner, temperature and p-well bias. studies/vref_spread measures the reference's level over the process corners crossed with the resistor corners, and its mismatch sigma. studies/trim_range sizes the divider so that its trim range under the untrimmable rule covers that spread, and places the planted reference errors from it, and `make test` runs its checks. studies/divider_points sweeps the divider over seven corners for false DC points, which the res_xhigh_po model allows, and exits with an error while any remain (it does, 11 single points); `make test` runs the tests of its script, not the 72-minute study. studies/loop_check compares the loop bench's Tian figure with a broken-loop run at one point. studies/passdev_width compares pass-device widths of 300, 400 and 600 um on the whole schematic and keeps 600 um. doc/design_review.rst keeps the design review of the plan and the later cases, each with the test, study or pending row that covers it.
+The studies under studies/ hold decisions and checks that the benches do not make. studies/passdev_headroom tabulates the gate voltage that the native pass device needs at 5 mA and VIN 1.55 V over width, corner, temperature and p-well bias. studies/vref_spread measures the reference's level over the process corners crossed with the resistor corners, and its mismatch sigma. studies/trim_range sizes the divider so that its trim range under the untrimmable rule covers that spread, and places the planted reference errors from it, and `make test` runs its checks. studies/divider_points sweeps the divider over seven corners for false DC points, which the res_xhigh_po model allows, and exits with an error while any remain (it does, 11 single points); `make test` runs the tests of its script, not the 72-minute study. studies/loop_check compares the loop bench's Tian figure with a broken-loop run at one point. studies/passdev_width compares pass-device widths of 300, 400 and 600 um on the whole schematic and keeps 600 um. studies/solve_scatter measures how far the figures that subtract two solves move with the path by which ngspice reaches each point, under several option settings, and gives the gmin that signoff/supply.toml sets. studies/extraction_cost measures how much longer a deck runs on an extracted netlist than on its schematic, on two gallery cells. `make test` runs the tests of both scripts, not the studies. tools/runcost.tcl prints the runs, circuit loads, solves and processor-seconds of each bench of a signoff run from its run folders (doc/supply.rst, Sign-off time). doc/design_review.rst keeps the design review of the plan and the later cases, each with the test, study or pending row that covers it.
