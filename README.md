@@ -137,7 +137,7 @@ gallery_cout, the regulator's 7 by 8 output array with no dummy ring, measures 2
 | before the supply's sign-off was cut | 9460e0b | 2 (`taskset -c 0,1`) | 3269 s |
 | before the supply's sign-off was cut | 1f75fa8 | 8 | 836 s |
 
-caf869d, f4a65dd and 2290da7 differ only in documentation. Each of the three current runs had the machine to itself, and the two 8-core runs of the same code took 796 s and 535 s, so one run says little to within a third. An earlier 2-core run of caf869d on cores 4 and 5 took 1862 s while the two sign-offs of the supply that doc/supply.rst compares (Sign-off time) ran on four other cores. On 2 cores the whole run took 0.55 of the time of the 9460e0b run, which ran in an earlier session. On 8 cores it took 796 s and 535 s against 836 s, also not run back to back. The supply's benches now lose more when eight of their runs share the machine. Most of each run is the supply's sign-off. doc/supply.rst (Sign-off time) gives its processor time by bench, and says why it is 0.55 of what it was rather than the half that the plan asks.
+caf869d, f4a65dd and 2290da7 differ only in documentation, and each of the three current runs had the machine to itself. The two 8-core runs of the same code took 796 s and 535 s, so a single run on this machine can be a third off. An earlier 2-core run of caf869d on cores 4 and 5 took 1862 s while the two sign-offs of the supply that doc/supply.rst compares (Sign-off time) ran on four other cores. On 2 cores the whole run took 0.55 of the time of the 9460e0b run, which ran in an earlier session, and on 8 cores 0.64 to 0.95 of the 1f75fa8 run; neither pair ran back to back. Most of each run is the supply's sign-off. doc/supply.rst (Sign-off time) gives its processor time by bench, measured back to back, and says why it is 0.55 of what it was rather than the half that the plan asks.
 
 ## The supply block
 
