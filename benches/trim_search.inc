@@ -28,8 +28,8 @@
 * for code 16, so code 16 is not solved again where the pair or its lower
 * neighbour holds it. Every other code is solved from the state that the
 * last solve left, with the trim pins set by alter. Every solve is checked
-* against the rails; VOUT under 0.6 V, a dead state that the DC solution can find, fails
-* the check too.
+* against the rails; VOUT under 0.6 V, a dead state that the DC solution can
+* find, fails the check too.
 *
 * It leaves trimcode altered to the chosen code, so every later reset of the
 * bench runs at it, leaves the trim pins, VIN and the load as the bench had

@@ -29,15 +29,8 @@ foreach path $sources {
 }
 signoff_spiceinit $work
 
-# Read a whole file
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-set amplifier [slurp [file join $root netlist erramp.spice]]
-set deck [split [slurp [file join $root benches dropout.sp]] \n]
+set amplifier [read_text [file join $root netlist erramp.spice]]
+set deck [split [read_text [file join $root benches dropout.sp]] \n]
 
 # Sort the amplifier's transistors by type, with their drain and source nets
 set ports {vin vin gnd 0 vref xdut.vref fb xdut.fb gate xdut.gate nbias xdut.nbias}
