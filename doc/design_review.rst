@@ -272,3 +272,7 @@ The supply's sign-off was cut to 0.55 of its processor time on two cores, not th
      - medium
      - None yet. The divider's ratio does not depend on it, but the reference's drift figure may.
      - ``buttile:model:xhigh_po_tc``.
+   * - The reference guide gave temperature figures from a coefficient-free body as the cell's own, and the supply guide named no vout capacitance for the loop.
+     - low
+     - Both guides now say so.
+     - Reference guide, Circuit; supply guide, Loop.
