@@ -218,7 +218,7 @@ The units that the tiler has are the nfet and pfet units of W 2 um and L 1 um. T
 Loop
 ----
 
-The loop has one dominant pole, set by the Miller capacitor at ``first``, and the output pole of the pass device's source follower, which moves with the load. The output pole is the pass device's gm over the output capacitor. Every loop figure holds with no capacitance on vout besides the block's own MIM array (101.8 pF at tt), and capacitance added on vout lowers the margin at light load by an amount that has not been characterised. From the operating points at tt and 1.8 V:
+The loop has one dominant pole, set by the Miller capacitor at ``first``, and the output pole of the pass device's source follower, which moves with the load. The output pole is the pass device's gm over the output capacitor. Every loop figure holds with no capacitance on vout besides the block's own MIM array (``netlist/cout.spice``), and capacitance added on vout lowers the margin at light load by an amount that has not been characterised. From the operating points at tt and 1.8 V:
 
 .. list-table::
    :header-rows: 1

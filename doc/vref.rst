@@ -8,9 +8,9 @@ Circuit
 
 The operating figures in this section and in the device table come from ngspice operating points and DC sweeps of ``netlist/vref.spice`` on libs.tech/combined with signoff's ngspice start-up settings, run outside signoff, at tt unless a corner is named. The figures over temperature in this document are simulated on the kit's res_xhigh_po as ngspice runs it, which drops the body's temperature coefficient (``buttile:model:xhigh_po_tc``), so they are not the chip's.
 
-The beta multiplier is a 1:8 pair of W 2 um, L 1 um units (``xbeta_in`` and ``xbeta_out1`` to ``xbeta_out8``) with 103 kohm in the source of the eight-unit side. It runs in weak inversion, so its current is about n Ut ln 8 over the resistor (71.0 mV across 103 kohm, 0.688 uA at tt and 27 degC). In simulation the current rises by about 35 % from -20 to 85 degC, because Ut rises. That simulated rise holds no resistor term, since the model keeps the body's resistance constant. The body's coefficient, which lowers the resistor as it warms, would add to the rise. The eight-unit side is cascoded (``xbeta_casc1`` to ``xbeta_casc8``), because its drain sits on the pfet mirror's gate and would otherwise move with VIN. Without that cascode, an early version of the multiplier changed its current by 6 % over the supply range.
+The beta multiplier is a 1:8 pair of W 2 um, L 1 um units (``xbeta_in`` and ``xbeta_out1`` to ``xbeta_out8``) with 103 kohm in the source of the eight-unit side. It runs in weak inversion, so its current is about n Ut ln 8 over the resistor (71.0 mV across 103 kohm, 0.688 uA at tt and 27 degC). In simulation the current rises by about 35 % from -20 to 85 degC, because Ut rises, and that rise holds no resistor term. The body's coefficient, which lowers the resistor as it warms, would add to it. The eight-unit side is cascoded (``xbeta_casc1`` to ``xbeta_casc8``), because its drain sits on the pfet mirror's gate and would otherwise move with VIN. Without that cascode, an early version of the multiplier changed its current by 6 % over the supply range.
 
-The gate-source voltage source holds the gate-source voltage of ``xvgs_sense`` across 664 kohm through the follower ``xvgs_follow1`` to ``xvgs_follow15``, which gives 0.678 uA. On the model as ngspice runs it, its current falls by about 17 % from -20 to 85 degC. The body's coefficient, which the model drops, lowers the resistor by about 0.25 %/K and so works against that fall. The follower is fifteen W 2 um, L 1 um units, so that its gate-source voltage is small. Its gate (``vgs_drain``) is the drain of the copy that feeds ``xvgs_sense``, and that copy's cascode has the least headroom of the cell, at fs with resistors low, -20 degC and VIN 1.55 V.
+The gate-source voltage source holds the gate-source voltage of ``xvgs_sense`` across 664 kohm through the follower ``xvgs_follow1`` to ``xvgs_follow15``, which gives 0.678 uA. On the model as ngspice runs it, its current falls by about 17 % from -20 to 85 degC. The body's coefficient, which the model drops, lowers the resistor by about 0.25 %/K (the model card's tc1 at 2 kohm/sq) and so works against that fall. The follower is fifteen W 2 um, L 1 um units, so that its gate-source voltage is small. Its gate (``vgs_drain``) is the drain of the copy that feeds ``xvgs_sense``, and that copy's cascode has the least headroom of the cell, at fs with resistors low, -20 degC and VIN 1.55 V.
 
 Four copies of the multiplier's current and one of the source's current flow into the reference diode ``xref`` (W 4 um, L 4 um), 3.37 uA at tt. The strongly rising multiplier current lifts the diode's gate-source voltage as its threshold falls, which is why the multiplier has four copies and the source one. The ratio and the diode size set both the level and the drift. A larger multiplier share flattens the drift further but raises vref, and the amplifier's input headroom at VIN 1.55 V cannot afford much more level.
 
